@@ -1,0 +1,50 @@
+# Atril LDO: benches, sign-off and the sizing scripts
+
+SIGNOFF ?= signoff
+CONFIG := signoff/atril.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := psr ffoff noise reg step iq function loop tbuf startup
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_BASE ?= python3
+
+.PHONY: all typical test pytest signoff pending gmid figures review clean
+
+# TYPICAL CORNER
+all: typical
+
+typical:
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -E "^(row|$$bench )" || exit 1; \
+	done
+
+# PYTHON ENVIRONMENT
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# FULL CHECK
+test: gmid pytest signoff pending
+
+gmid: $(VENV)/.installed
+	$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid
+
+figures: $(VENV)/.installed
+	$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid --figure doc/figures/gmid.png
+
+pytest: $(VENV)/.installed
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# DESIGN REVIEW AND CROSSINGS, OUTSIDE CI
+review:
+	bash scripts/review.sh build/review
+
+clean:
+	rm -rf build

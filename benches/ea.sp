@@ -1,0 +1,56 @@
+Atril error amplifier in open loop with its real load
+.param vdd=1.8 iload=0.02
+
+* SUPPLY AND INPUTS
+vsup sup 0 dc {vdd} ac 0
+rsup sup vin 10m
+vref0 ref0 0 1.2
+rref ref0 vref 1k
+* fb from a source with the divider's Thevenin resistance
+vfb0 fb0 0 dc 1.2 ac 1
+rfb fb0 fb 8.57k
+
+* CONTROLS AT RESET VALUES
+vctl ctl0 0 0
+rffoff ctl0 ffoff 1k
+rpassoff ctl0 passoff 1k
+rtben ctl0 atben 1k
+rsel0 ctl0 sel0 1k
+rsel1 ctl0 sel1 1k
+rrstn ctl0 rstn 1k
+
+* BLOCKS
+* err drives the summing amplifier and the test buffer's mux; the pass device is held at 1.4 V
+xbias vin 0 vbn vbp vcasn vcasp vcm atril_bias
+xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
+xff vin 0 err gate vbn vcm ffoff passoff atril_ff
+xpass vin 0 gate vout fb_div passoff atril_pass
+xtbuf vin 0 atb atben sel0 sel1 fb err gate vcm vbn rstn atril_tbuf
+vout vout 0 1.4
+catb atb 0 20p
+ratb atb 0 10meg
+
+.control
+save err vin
+op
+echo "err_v = $&v(err)"
+ac dec 20 1k 100meg
+let gain = -v(err)
+let gain_db = db(gain)
+meas ac ea_gain_db find gain_db at=1k
+let ea_gain = 10^(ea_gain_db / 20)
+let drop = gain_db - ea_gain_db
+meas ac ea_pole_hz when drop=-3
+let ea_pole_mhz = ea_pole_hz / 1e6
+echo "ea_gain = $&ea_gain"
+echo "ea_pole_mhz = $&ea_pole_mhz"
+
+* supply ripple at err, inputs quiet
+alter vfb0 ac=0
+alter vsup ac=1
+ac dec 20 1k 10meg
+let ripple = mag(v(err) / v(vin))
+meas ac err_ratio_10khz find ripple at=10k
+meas ac err_ratio_1mhz find ripple at=1meg
+.endc
+.end
