@@ -22,7 +22,8 @@ xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn atril_ldo
 * OUTPUT CAPACITOR AND LOAD
 cout vout cesr 1u
 resr cesr 0 {esr}
-iload vout 0 {iload}
+* electronic load: a current sink that runs out of headroom below about 0.1 V
+bload vout 0 i={iload * (1 - exp(-max(v(vout), 0) / 0.05))}
 catb atb 0 20p
 ratb atb 0 10meg
 

@@ -24,7 +24,10 @@ xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn atril_ldo
 * OUTPUT CAPACITOR AND LOAD
 cout vout cesr 1u
 resr cesr 0 {esr}
-iload vout 0 pwl(0 0 10u {iload})
+* electronic load: a current sink that runs out of headroom below about 0.1 V; 1 V on
+* profile stands for 1 A
+vprofile profile 0 pwl(0 0 10u {iload})
+bload vout 0 i={v(profile) * (1 - exp(-max(v(vout), 0) / 0.05))}
 catb atb 0 20p
 ratb atb 0 10meg
 

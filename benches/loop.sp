@@ -30,7 +30,8 @@ iinj 0 fb dc 0 ac {iinject}
 * OUTPUT CAPACITOR AND LOAD
 cout vout cesr 1u
 resr cesr 0 {esr}
-iload vout 0 {iload}
+* electronic load: a current sink that runs out of headroom below about 0.1 V
+bload vout 0 i={iload * (1 - exp(-max(v(vout), 0) / 0.05))}
 catb atb 0 20p
 ratb atb 0 10meg
 

@@ -16,19 +16,20 @@ rpassoff passctl passoff 1k
 rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
 rsel1 ctl0 sel1 1k
-rrstn ctl0 rstn 1k
+* rst_n is left undriven: the pull-down in the test buffer must hold it low
 
 xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn atril_ldo
 
 * OUTPUT CAPACITOR AND LOAD
 cout vout cesr 1u
 resr cesr 0 {esr}
-iload vout 0 {iload}
+* electronic load: a current sink that runs out of headroom below about 0.1 V
+bload vout 0 i={iload * (1 - exp(-max(v(vout), 0) / 0.05))}
 catb atb 0 20p
 ratb atb 0 10meg
 
 .control
-save vout i(vsup)
+save vout rstn i(vsup)
 tran 5n 400u 0 20n
 meas tran vout_final avg v(vout) from=380u to=400u
 meas tran vout_peak max v(vout) from=1u to=400u
@@ -46,5 +47,6 @@ if overshoot_mv > 14
   let recovery_us = 1e6 * recovery_s
 end
 echo "recovery_us = $&recovery_us"
+meas tran rstn_v find v(rstn) at=400u
 .endc
 .end
