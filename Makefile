@@ -27,8 +27,16 @@ $(VENV)/.installed: requirements.txt
 # FULL CHECK
 test: gmid pytest signoff pending
 
+# The pass device in ip/atril_pass.spice must carry the size that the sweeps choose.
 gmid: $(VENV)/.installed
-	$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid
+	@mkdir -p build/gmid
+	@$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid > build/gmid/report.txt; \
+	  status=$$?; cat build/gmid/report.txt; exit $$status
+	@size=$$(sed -n 's/^  \(w=[0-9.]* l=[0-9.]* nf=.*\)$$/\1/p' build/gmid/report.txt); \
+	  test -n "$$size" || { echo "gmid: no chosen size in the report"; exit 1; }; \
+	  grep -q "^xpass out gate vin vin sky130_fd_pr__pfet_01v8 $$size" ip/atril_pass.spice || \
+	  { echo "gmid: ip/atril_pass.spice does not carry the chosen size ($$size)"; exit 1; }; \
+	  echo "gmid: ip/atril_pass.spice carries the chosen size"
 
 figures: $(VENV)/.installed
 	$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid --figure doc/figures/gmid.png

@@ -23,10 +23,10 @@ xp4k bp cpi p4 vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40
 xp5 p5 bp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half unit, 5 uA
 xp5k cni cpi p5 vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half-unit cascode keeps supply ripple out
 xn6 cni cni vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ W/L 27 times below the unit: +0.25 V at 5 uA
-* Helper from bn: without it cni needs bp and cpi, which need cni. It adds 5% to the leg current.
+* Assist branch from bn: without it cni needs bp and cpi, which need cni. It adds 5% to the leg current.
 xn5h hp bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, 0.3 uA
-xp5h hp hp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the helper mirror
-xp5m cni hp vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the helper current, so its ripple stays small
+xp5h hp hp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the assist mirror
+xp5m cni hp vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the assist current, so its ripple stays small
 
 * PMOS CASCODE BIAS
 * A PMOS diode would put its current sink at cpi, 0.2 V above vss at ss_cold, where no sink rejects

@@ -1,0 +1,85 @@
+# Atril
+
+Atril is a 1.4 V, 20 mA low-dropout regulator IP for SKY130 (sky130A). It sits after an on-chip buck converter and feeds noise-sensitive bias and RF blocks, so its main figure is supply rejection at 1 MHz, where the buck's ripple lies and an ordinary LDO has lost its loop gain. It uses feed-forward ripple cancellation: a summing amplifier drives the gate of the PMOS pass device with the error signal plus a scaled copy of the input ripple, so that the ripple through the pass device's transconductance and through its drain conductance cancel at the output ("High Performance Circuits for Power Management and Millimeter Wave Applications", sections 2.1.3 and 2.2).
+
+Input is 1.65 to 1.95 V, temperature -40 to 85 C. The reference (1.2 V) and the 1 uF output capacitor with its 10 to 200 mohm ESR are parts of the testbenches, not of the IP.
+
+## Block diagram
+
+```
+ vin ──────┬──────────────────────┬──────────────────┬─────────────────────┐
+           │                      │ R_L         R_F1 ┤ ff_off switch       │
+ vref ──► inp                     │                  b ── R_F2 ── vcm      │
+           atril_ea ─── err ──► atril_ff ─── gate ───────────────► atril_pass ── vout ── 1 uF + ESR, load
+ fb ────► inn                                                          │
+  ▲                                                             divider│
+  └─────────────────────────────── fb ◄─────────────────────────────────┘
+
+ atril_bias ── vbn vbp vcasn vcasp vcm ──► atril_ea, atril_ff, atril_tbuf
+ atril_tbuf ◄── fb, err, gate, vcm     ──► atb pin (20 pF)
+```
+
+| Cell | Function |
+|---|---|
+| atril_bias | Beta-multiplier constant-g_m bias with start-up, cascode bias voltages, vcm shunt regulator (0.9 V) |
+| atril_ea | Folded-cascode error amplifier, NMOS input, gain set to 17 by a resistor |
+| atril_ff | Summing amplifier: degenerated NMOS pair, M1 into R_L from vin, M2 straight to vin; feed-forward divider with its zero |
+| atril_pass | pfet_01v8 pass device, 2432 um at 0.15 um, output divider, pass-off switch |
+| atril_tbuf | Transmission-gate mux with its decoder and a two-stage Miller buffer to the test pin |
+| atril_ldo | Top level, wires the five cells |
+
+The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb_sel0, atb_sel1 and rst_n. The controls are active high at 0 V or vin. Until the test register exists, the benches drive them at their reset values through 1 kohm.
+
+## Results
+
+All figures come from one run of `signoff run signoff/atril.toml` on the schematic netlists (junction areas and estimated wire loads included, no layout yet), at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -70.0 dB | -57.8 dB (ff_hot, 20 mA, 1.75 V) | met |
+| PSR at 10 kHz, same conditions | at most -50 dB | -66.8 dB | -56.9 dB (ff_hot, 1 mA, 1.75 V) | met |
+| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -67.1 dB | -67.1 dB | met |
+| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 26.2 dB | 26.2 dB | met |
+| Output noise, 10 Hz to 100 kHz, 10 mA | at most 60 uVrms | 39.7 uVrms | 44.5 uVrms (ff_hot) | met |
+| Regulation, 1.65 V and 20 mA against no load at 1.8 V | at most 1% | 0.69% | 0.94% (ff_hot) | met |
+| No-load output at 1.65 and 1.95 V | at most 1% | 0.002% | 0.045% (ff_hot) | met |
+| Excursion, 1 to 20 mA step in 100 ns | at most 30 mV | 4.6 mV | 5.7 mV (ff_hot) | met |
+| Quiescent current, no load, test buffer off | at most 300 uA | 265 uA | | met |
+| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -79.0 dB | | met |
+| Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.08% | 0.73% (ff_hot) | met |
+| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 70.6 deg | 69.9 deg (ss_cold) | met |
+| Summing amplifier pole, 20 mA | at least 5 MHz | 6.15 MHz | 5.69 MHz (ss_cold) | met |
+| Test buffer phase margin | at least 45 deg | 73.7 deg | 67.4 deg (ff_hot) | met |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.4 uA | 7.8 uA (ss_cold) | met |
+| Stretch: PSR at 1 MHz | at most -50 dB | -70.0 dB | -57.8 dB | met |
+| Stretch: output noise | at most 35 uVrms | 39.7 uVrms | 44.5 uVrms | missed |
+| Model agreement, register bench and reset, register flow | | | | not built |
+
+The configuration also holds the project's own rows from the design review (error amplifier gain, pole and supply ripple, vcm ripple, the summing stage's gain, swing and headroom, and resistor noise). Every one of them is met except the error amplifier's supply ripple at ss_cold, which is on the pending list.
+
+Everything that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
+
+## Use
+
+```
+make          # the whole regulator's benches at the typical corner, with their results
+make test     # sizing sweeps, the project's tests, sign-off of every configuration, the pending list
+```
+
+`make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make figures` redraws the gm/ID plot in doc/figures.
+
+The project needs:
+- ngspice (45 was used) and the SKY130 kit under `$PDK_ROOT` (sky130A);
+- `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line that reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list;
+- Python 3 with numpy, matplotlib and pytest, which the Makefile installs from PyPI into build/venv.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | The hand-written SPICE cells and the top level |
+| benches/ | ngspice testbenches, one per bench of the configuration |
+| signoff/ | The sign-off configuration, the locked limits files and the pending list |
+| scripts/ | gm/ID sweeps that size the pass device, the design review runs |
+| tests/ | Tests of the Python measurement code, and their inputs in tests/cases |
+| doc/ | Design review, design failures, figures |
