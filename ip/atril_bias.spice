@@ -99,4 +99,5 @@ xcz vss z vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20
 xcvcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=30 $ about 90 pF of bypass
 * wire estimate
 cy y vss 10f
+cvcm vcm vss 30f $ wire estimate, vcm to the summing amplifier and the mux
 .ends atril_bias

@@ -29,6 +29,11 @@ for corner in tt ss_cold ff_hot; do
   run dr4_ea_$corner ea --corner $corner
 done
 
+# bias levels and their supply ripple
+for corner in tt ss_cold ff_hot; do
+  run bias_$corner biasop --corner $corner
+done
+
 # mode change and fast power-up at the hot corner
 run dr8_pass_off mode --corner ff_hot --at ramp=0 --at iload=0,0.001
 run dr8_ramp mode --corner ff_hot --at ramp=1 --at iload=0,0.001
