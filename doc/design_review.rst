@@ -64,8 +64,11 @@ Findings
        times the crossover.
      - Own rows ea_gain and ea_pole (``ea`` bench). Sign-off rows loop_stability at both ESR
        ends, regulation at ss_cold.
-     - A_EA 17.2 to 17.5, pole 7.9 to 10.1 MHz against a crossover of at most 1.8 MHz. Phase
-       margin at least 69.9 deg. Regulation 0.58% at ss_cold, 0.94% at ff_hot.
+     - A_EA 17.2 to 17.5, pole 7.9 to 10.1 MHz. With 10 mohm of ESR the crossover at 20 mA is
+       1.2 to 1.35 MHz, so the pole is at least 5.8 times higher. With 200 mohm the ESR zero
+       flattens the loop gain near unity and the crossover moves to 4.9 to 5.9 MHz, where the
+       margin is 85 to 96 deg. Phase margin at least 69.9 deg over all 18 runs. Regulation 0.58%
+       at ss_cold, 0.94% at ff_hot.
    * - DR5
      - high
      - R_F2 returns divider ripple into vcm; a resistive vcm puts 5% of vin on the gate.
