@@ -34,13 +34,18 @@ ratb atb 0 10meg
 save err vin
 op
 echo "err_v = $&v(err)"
-ac dec 20 1k 100meg
+ac dec 20 10 100meg
 let gain = -v(err)
 let gain_db = db(gain)
-meas ac ea_gain_db find gain_db at=1k
+meas ac ea_dc_gain_db find gain_db at=10
+let ea_dc_gain = 10^(ea_dc_gain_db / 20)
+echo "ea_dc_gain = $&ea_dc_gain"
+
+* mid-band gain, above the gain network's lag-lead and below the output pole
+meas ac ea_gain_db find gain_db at=300k
 let ea_gain = 10^(ea_gain_db / 20)
 let drop = gain_db - ea_gain_db
-meas ac ea_pole_hz when drop=-3
+meas ac ea_pole_hz when drop=-3 cross=last
 let ea_pole_mhz = ea_pole_hz / 1e6
 echo "ea_gain = $&ea_gain"
 echo "ea_pole_mhz = $&ea_pole_mhz"

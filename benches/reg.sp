@@ -55,7 +55,9 @@ let noload = dev_low
 if dev_high > dev_low
   let noload = dev_high
 end
+let abs_dev = 100 * abs(op1.v_ref - 1.4) / 1.4
 echo "vout_1v8_noload_v = $&op1.v_ref"
+echo "vout_1v8_dev_pct = $&abs_dev"
 echo "vout_1v65_20ma_v = $&op2.v_full"
 echo "vout_1v65_noload_v = $&op3.v_low"
 echo "vout_1v95_noload_v = $&op4.v_high"

@@ -52,14 +52,16 @@ xsdet su cni vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 * OUTPUT FILTERS
 * RC filters on every bias output. The outputs drive gates only, so the resistors carry no current,
 * and the multiplier's own nodes stay small and start fast. vcasp gets the longest time constant
-* because its loop leaves the most ripple at 1 MHz.
-xrf1 bn vbn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 1.3 us with xcf1
-xcf1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 7 pF to vss
-xrf2 bp vbp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2.2 us with xcf2
+* because its loop leaves the most ripple at 1 MHz. The resistors of the two vin-referenced outputs
+* sit over an nwell at vin: over the substrate their body capacitance pulled vbp toward vss and
+* left 0.04% of the input ripple on it at 1 MHz, which the folding sources turned into err ripple.
+xrf1 bn vbn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2 us with xcf1
+xcf1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15 $ 10 pF to vss
+xrf2 bp vbp vin sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2.2 us with xcf2; drawn over an nwell at vin
 xcf2 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 $ 12 pF to vin, against the loads' gate-drain coupling
 xrf3 cni vcasn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 1.4 us with xcf3
-xcf3 vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 7 pF to vss
-xrf4 cpi vcasp vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 380 kohm, 5 us with xcf4
+xcf3 vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15 $ 10 pF to vss
+xrf4 cpi vcasp vin sky130_fd_pr__res_high_po w=0.35 l=400 $ 380 kohm, 5 us with xcf4; drawn over an nwell at vin
 xcf4 vin vcasp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 $ 14 pF to vin
 
 * VCM REFERENCE

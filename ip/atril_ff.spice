@@ -13,9 +13,11 @@ xpop2 poa pob vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * TAIL BIAS
 * The tail gate is fed from vbn through an RC of about 1.7 us, so the tail comes up slowly after
-* start-up and after pass_off clears. The RC also filters vbn's supply ripple.
-xtsw tsw pob vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
-xrt tsw tailg vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm
+* start-up and after pass_off clears. The RC also filters vbn's supply ripple. The switch sits
+* after the resistor because its gate is at vin: on the vbn side its overlap capacitance put
+* 0.02% of the input ripple on the error amplifier's tail bias.
+xrt vbn tsw vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm
+xtsw tsw pob tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
 xct vss tailg vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38 $ 4.2 pF in inversion
 xtoff tailg poa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off while pass_off is high
 
