@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_BASE ?= python3
 
-.PHONY: all typical test pytest signoff pending gmid figures review clean
+.PHONY: all typical test pytest signoff pending gmid figures review crossings clean
 
 # TYPICAL CORNER
 all: typical
@@ -53,6 +53,13 @@ pending:
 # DESIGN REVIEW AND CROSSINGS, OUTSIDE CI
 review:
 	bash scripts/review.sh build/review
+
+# Shortest bench of each block at the crossings of process, temperature, supply and passives.
+# The verdict and every figure are kept in build/crossings.txt; doc/crossings.rst records them.
+crossings:
+	@mkdir -p build
+	$(SIGNOFF) run crossings/atril_crossings.toml -v > build/crossings.txt; \
+	  status=$$?; cat build/crossings.txt; exit $$status
 
 clean:
 	rm -rf build

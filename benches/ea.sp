@@ -1,14 +1,20 @@
-Atril error amplifier in open loop with its real load
-.param vdd=1.8 iload=0.02
+Atril error amplifier in open loop at the regulator's operating point
+.param vdd=1.8 iload=0.02 esr=0.01
 
-* SUPPLY AND INPUTS
+* SUPPLY AND REFERENCE
 vsup sup 0 dc {vdd} ac 0
 rsup sup vin 10m
 vref0 ref0 0 1.2
 rref ref0 vref 1k
-* fb from a source with the divider's Thevenin resistance
-vfb0 fb0 0 dc 1.2 ac 1
-rfb fb0 fb 8.57k
+
+* FEEDBACK CLOSED AT DC ONLY
+* The loop sets err where the regulator holds it at this load and input, so the summing pair
+* loading err is in its real region. Above 1 Hz fb is driven through the divider's Thevenin
+* resistance and the divider is cut off.
+lfb fb_div fb 1meg
+vfb0 fb0 0 dc 0 ac 1
+cfb fb0 fbc 1
+rfb fbc fb 8.57k
 
 * CONTROLS AT RESET VALUES
 vctl ctl0 0 0
@@ -20,20 +26,26 @@ rsel1 ctl0 sel1 1k
 rrstn ctl0 rstn 1k
 
 * BLOCKS
-* err drives the summing amplifier and the test buffer's mux; the pass device is held at 1.4 V
+* err drives the summing amplifier and the test buffer's mux
 xbias vin 0 vbn vbp vcasn vcasp vcm atril_bias
 xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
 xff vin 0 err gate vbn vcm ffoff passoff atril_ff
 xpass vin 0 gate vout fb_div passoff atril_pass
 xtbuf vin 0 atb atben sel0 sel1 fb err gate vcm vbn rstn atril_tbuf
-vout vout 0 1.4
 catb atb 0 20p
 ratb atb 0 10meg
 
+* OUTPUT CAPACITOR AND LOAD
+cout vout cesr 1u
+resr cesr 0 {esr}
+* electronic load: a current sink that runs out of headroom below about 0.1 V
+bload vout 0 i={iload * (1 - exp(-max(v(vout), 0) / 0.05))}
+
 .control
-save err vin
+save err vin vout
 op
 echo "err_v = $&v(err)"
+echo "vout_v = $&v(vout)"
 ac dec 20 10 100meg
 let gain = -v(err)
 let gain_db = db(gain)
