@@ -36,15 +36,10 @@ xcasn2 out vcasn src2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.
 xbot1 src1 diode vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long for mirror accuracy at 5 uA
 xbot2 src2 diode vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xbot1
 
-* GAIN NETWORK
+* GAIN RESISTOR
 * A_EA = g_m R/2 with g_m of one input device. g_m follows 1/R_B of the bias, so the gain is a
-* resistor ratio. Above a few tens of kHz xcg shorts xrgb, R is 180 kohm and A_EA stays near 17
-* around the crossover. Below it R is 540 kohm, and the threefold loop gain holds regulation.
-* xcg sits between two nodes near 1 V with no DC across it, so it runs in accumulation with its
-* nwell on gmid; a capacitor to vss here would upset the balance of the fold nodes at 1 MHz.
-xrga out gmid vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kohm, mid-band gain
-xrgb gmid mid1 vss sky130_fd_pr__res_high_po w=0.35 l=360 $ 360 kohm, triples the DC gain
-xcg gmid mid1 gmid gmid sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=16 $ about 40 pF, lag-lead well below the 1 mA crossover
+* resistor ratio and stays near 17 at every corner.
+xrgain out mid1 vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kohm
 
 * WIRE ESTIMATE
 cerr out vss 30f $ wire estimate, err to the summing pair and the mux
