@@ -3,12 +3,15 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second reading of
-the plan later added one more case (DR13). The plan was corrected for every finding, and no limit
-of the specification was eased.
+the plan later added one more case (DR13). A second round, held on the as-built netlists before
+the core is drawn, added DR14 to DR23; DR22 and DR23 belong to the model and the test register
+and are entered with them. The plan was corrected for every finding, and no limit of the
+specification was eased.
 
-The results below come from the schematic netlists (junction areas and estimated wire loads, no
-layout). "Sign-off run" is ``signoff run signoff/atril.toml``; "review run" is ``make review``,
-which keeps each output in ``build/review/NAME.txt`` under the name given in brackets.
+The results below come from the schematic netlists of commit 57575c9 (junction areas and
+estimated wire loads, no layout). "Sign-off run" is ``signoff run signoff/atril.toml``; "review
+run" is ``make review``, which keeps each output in ``build/review/NAME.txt`` under the name given
+in brackets; "crossings run" is ``make crossings``. No result comes from an extracted layout yet.
 
 Findings
 --------
@@ -37,7 +40,7 @@ Findings
        saturation, tail 0.11 V above. At ff_hot, 1.95 V, no load the tail sits 10 mV inside
        triode (204 uA, against 219 uA at 1.75 V and 20 mA), and at 1.75 V, 1 mA it is 8 mV above
        saturation. No row is affected. At ss_cold regulation is 0.58%, the load step 4.2 mV,
-       and PSR at worst -58.3 dB at 10 kHz and -62.7 dB at 1 MHz.
+       and PSR at worst -58.2 dB at 10 kHz and -62.3 dB at 1 MHz.
    * - DR2
      - high
      - The gate pole was planned at 5.3 MHz at tt against a 5 MHz row at every corner, with the
@@ -55,8 +58,8 @@ Findings
        20 mA. k centred on the spread of r.
      - Review runs ``psr`` at ss_cold 1.75 V 20 mA and ff_hot 1.95 V 1 mA, ESR 10 mohm, and
        ``passop`` for g_ds/g_m [dr3_*].
-     - -76.9 dB and -57.4 dB. g_ds/g_m spans 0.097 to 0.148 at ss_cold and 0.18 at ff_hot;
-       k = 0.17 sits in that spread. Worst psr_10khz over all 36 runs: -56.9 dB.
+     - -76.8 dB and -57.4 dB. g_ds/g_m spans 0.097 to 0.148 at ss_cold and 0.18 at ff_hot;
+       k = 0.17 sits in that spread. Worst psr_10khz over all 36 runs: -57.0 dB.
    * - DR4
      - high
      - 30 to 40 dB of error amplifier gain puts the crossover near 3 MHz with 20 to 50 degrees.
@@ -64,7 +67,8 @@ Findings
        times the crossover.
      - Own rows ea_gain and ea_pole (``ea`` bench). Sign-off rows loop_stability at both ESR
        ends, regulation at ss_cold.
-     - A_EA 17.2 to 17.5, pole 7.9 to 10.1 MHz. With 10 mohm of ESR the crossover at 20 mA is
+     - A_EA 16.97 to 17.19, pole 8.8 to 10.0 MHz, taken with the loop closed at DC so that err
+       sits where the regulator puts it. With 10 mohm of ESR the crossover at 20 mA is
        1.2 to 1.35 MHz, so the pole is at least 5.8 times higher. With 200 mohm the ESR zero
        flattens the loop gain near unity and the crossover moves to 4.9 to 5.9 MHz, where the
        margin is 85 to 96 deg. Phase margin at least 69.9 deg over all 18 runs. Regulation 0.58%
@@ -75,16 +79,16 @@ Findings
      - vcm from a low-impedance regulator in atril_bias with MOS bypass.
      - Own rows vcm_ripple and vcm_ripple_10khz (``psr`` bench) at every PSR condition.
        Sign-off rows psr_10khz at 1 mA, ffoff at tt.
-     - vcm carries at most 0.21% of the ripple at 1 MHz and 0.14% at 10 kHz. vcm is a shunt
+     - vcm carries at most 0.21% of the ripple at 1 MHz and 0.13% at 10 kHz. vcm is a shunt
        regulator rather than a follower, because a follower's gate would need about 1.6 V at
-       ss_cold. ffoff 26.2 dB.
+       ss_cold. ffoff 26.4 dB.
    * - DR6
      - medium
      - 1% of vin on err at 1 MHz would use up the residue that the 12 dB screen leaves.
      - At most 0.2% on err. k and the zero set from the whole regulator.
      - Own row err_ripple (``ea`` bench). ``ffoff`` prints err/vin beside delta_db.
-     - 0.05% at tt, 0.08% at ff_hot, 0.22% at ss_cold, so the row is on the pending list.
-       ffoff 26.2 dB at both ESR ends.
+     - Held at the PSR rows' inputs and loads since DR14: 0.05% to 0.17% over the three
+       corners. ffoff 26.4 dB at both ESR ends.
    * - DR7
      - medium
      - Key 1010 repeats under a 2-bit shift, so a cut frame can switch the pass device off.
@@ -98,9 +102,10 @@ Findings
      - pass_off also turns the summing tail off; the tail comes up through an RC on its bias.
      - Review runs ``mode``, pass_off 1 to 0 and a 1 us supply ramp, at ff_hot with no load and
        1 mA [dr8_*].
-     - Overshoot at most 1.9 mV, no recovery time. The 1 uF still has to charge, so the peak
-       input current is 220 to 320 mA for a few microseconds. A longer soft start would need a
-       larger tail RC.
+     - Overshoot at most 2.8 mV, no recovery time. The 1 uF still has to charge, so the peak
+       input current is 210 to 310 mA for a few microseconds. A longer soft start would need a
+       larger tail RC. A lag-lead gain network tried for DR15 brought this failure back (up to
+       59 mV) and was removed.
    * - DR9
      - medium
      - Independent select bits can connect two nodes to the test bus and latch the output.
@@ -113,7 +118,8 @@ Findings
      - A strong-inversion multiplier gives about 5.3 uA at ss_cold against a 5 uA row.
      - At least 7 uA at ss_cold.
      - Sign-off row bias_startup, both ramps, every corner; the drawn atril_bias comes later.
-     - 7.78 uA at ss_cold with the 1 us ramp, 10.4 uA at tt.
+     - 7.15 uA at ss_cold with the 1 us ramp, 10.4 uA at tt. Over ten mismatch samples at
+       ss_cold (own row bias_startup_mismatch) 5.88 uA at least.
    * - DR11
      - medium
      - A reset value of feed-forward off leaves no unknown output, so logic_reset cannot catch
@@ -136,7 +142,78 @@ Findings
        resistors (g_m R_S near 0.75).
      - Own rows summing_gain (3 to 4.5) and summing_swing (at least 1.2) at every corner.
      - A_s 3.13 to 3.62, I_tail R_L 1.32 times V_sg at ss_cold, loop margin at least 69.9 deg,
-       noise 44.5 uVrms at worst.
+       noise 44.1 uVrms at worst.
+   * - DR14
+     - high
+     - err_ripple was 0.22% at ss_cold, balanced by off-PMOS drain junctions set at tt; 2 fF
+       from a net with vin ripple uses the whole 0.2% once drawn.
+     - Remove the bias's ripple at its cause; draw err and the fold nodes with vss shields; set
+       any balance on the extracted netlist at all three corners.
+     - Own row err_ripple (``ea`` bench, loop closed at DC) at 1.75 and 1.95 V and 1, 5 and 20 mA
+       at every corner, schematic; crossings run. Extracted: with the drawn core.
+     - vbp's filter resistor body (moved over an nwell at vin) and the summing tail switch's
+       gate coupling on vbn were the causes. With both removed the row read 0.07% to 0.09% on the
+       bench then in use, which held fb at the reference. On the bench that closes the loop at
+       DC it reads 0.05% to 0.17%. The balance still tracks only within about
+       0.2% over corners, inputs and loads: 0.29% at ss_cold, 1.65 V, 20 mA (no PSR row there)
+       and 0.201% at the ff, 85 C, 1.65 V, 1 mA crossing, both listed. Extracted: pending.
+   * - DR15
+     - high
+     - Regulation at ff_hot was 0.94% against 1%, so a few mV of offset or one mismatch draw
+       takes it over.
+     - More loop gain below the no-load crossover, with at least 30% of margin at the worst
+       corner and no loss of phase margin.
+     - Sign-off row regulation at every corner; own row output_mismatch (no-load output at
+       1.8 V against 1.4 V, 10 samples, tt); regulation over ten samples at ff_hot by
+       ``signoff sim ... reg --corner ff_hot``. Extracted: with the drawn core.
+     - Not met. A lag-lead gain network reached 0.32% but wound up at power-up and pass-off
+       release (DR8), and two anti-windup switches left 22 to 25 mV of overshoot, so the plain
+       resistor stays: 0.94% at ff_hot, 0.89% to 1.10% over the ten samples there.
+       output_mismatch 1.11% at worst against 2%. On the pending list.
+   * - DR16
+     - medium
+     - ffop.sp reads atril_ff's devices by name, which extraction renumbers.
+     - CI benches measure node voltages; device figures stay in review benches on the schematic.
+     - Sign-off run with the layout keys.
+     - Lands with the drawn core. ffop still feeds the own rows summing_swing and
+       summing_headroom, so it must move to node voltages then.
+   * - DR17
+     - medium
+     - A drawn atril_ff that keeps its schematic wire estimates counts the inner wires twice.
+     - Inner estimates go when a block is drawn; err, gate, vcm and b keep estimates at the top.
+     - ff_pole and loop_stability at every corner, extracted.
+     - Lands with the drawn core.
+   * - DR18
+     - medium
+     - R_L and R_B drawn unlike each other drift apart with the resistor corner, so A_s leaves its
+       band and the residue passes 0.1.
+     - R_L in the width and orientation of R_B; the ratios interdigitated.
+     - Crossings run: ffoff and psr at tt and ff with resistors high and low, ss with them low.
+     - On the schematic A_s stays 3.15 to 3.65 and every PSR row holds (worst -57.3 dB at 1 MHz,
+       -57.0 dB at 10 kHz). The screen reads 22.2 and 26.5 dB at tt with resistors low and
+       high, but falls to 8.1 to 9.4 dB at 85 C on fast silicon at 1.75 V, which is listed.
+       Drawn widths: with the drawn core.
+   * - DR19
+     - medium
+     - A circuit fault patched in the schematic alone fails LVS first.
+     - Circuit faults patch the schematic and the layout script alike.
+     - The three faults, each failing its named check.
+     - Lands with the drawn core; the faults are on the pending list.
+   * - DR20
+     - high
+     - Each res_high_po device carries its own head resistance, so splitting R_S into units
+       would lower A_s by about 20% with nothing to flag it.
+     - Every resistor written as the units drawn; R_S one unit a side.
+     - summing_gain, ff_pole, ffoff and psr with the netlists as drawn, then extracted.
+     - Lands with the drawn core.
+   * - DR21
+     - high
+     - Extracted netlists keep every finger and capacitor tile, which can take CI past 30
+       minutes.
+     - Time one extracted function and psr run first; large MOS capacitors.
+     - The time of the whole .ci/run on a clean clone.
+     - Schematic only so far: the sign-off run takes about 2 minutes on 8 cores. The extracted
+       timing lands with the drawn core.
 
 Checks that found nothing
 -------------------------

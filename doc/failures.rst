@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first-cut regulator, with its cause and the fix.
+Each entry is a failure met while building the regulator, with its cause and the fix.
 
 Ripple on err from the level shift
 ----------------------------------
@@ -22,8 +22,88 @@ err at 1 MHz, against a target of 0.2%.
 * At ff_hot the balance devices, first drawn at L = 0.15 um, leaked about 0.1 uA each. Their
   drain-induced leakage followed the supply and put 2% of the ripple on err at 10 kHz. At
   L = 1 um the leakage is gone and ff_hot reads 0.08%.
-* ss_cold still reads 0.22% at 1 MHz, of which 0.16% is already there at 10 kHz: the bias's
-  vin - vbp ripple moves the folding sources' current. This stays open.
+* ss_cold still read 0.22% at 1 MHz. The next section has the cause and the fix.
+
+Ripple on err from the bias outputs
+-----------------------------------
+
+We replaced each bias input of the error amplifier in turn by a copy without ripple. With all
+four quiet, err carried 0.05% at ss_cold. vbp alone put 0.4% to 0.65% on err at 1 MHz and vbn alone
+about 0.45%, in opposite senses, so the 0.22% at ss_cold and the 0.05% at tt were what was left of
+two large terms. The cascode biases added little.
+
+* vbp: the filter resistor's body sat on vss. Its capacitance pulled vbp toward vss at 1 MHz and
+  left 0.04% of the input ripple on vin - vbp after the 12 pF filter. The two vin-referenced
+  filter resistors (vbp and vcasp) are now drawn over an nwell at vin, which cut vbp's ripple at
+  the error amplifier to 0.006%.
+* vbn: the summing amplifier's tail switch had its gate at vin and its source on vbn, so its
+  overlap capacitance coupled 0.02% of the input ripple onto vbn. The switch now sits after the
+  tail's 400 kohm resistor. What is left on vbn is the multiplier's own ripple on bn through the
+  filter. vbn's capacitor went from 7 to 10 pF.
+* With both causes removed the row reads 0.07% to 0.09% at the three corners on the old bench.
+* Longer cascodes in the multiplier made its low-frequency supply sensitivity worse, not better.
+  That sensitivity (0.57% of the current per volt at ss_cold) comes from the four-unit side,
+  which runs short of V_ds at 1.65 V and -40 C: a narrower diode for the NMOS cascode bias, which
+  raised it by 80 mV, cut the sensitivity to 0.41%. It sets the 10 kHz ripple on err (0.16% at
+  ss_cold and 1.75 V), which no row holds, and the PSR at 10 kHz keeps 16 dB to its limit.
+* A 14 pF capacitor on vbn halved the ripple again but took 0.9 uA off the ss_cold start-up
+  figure, because the start-up current must charge it. A local RC on the error amplifier's tail
+  turned the residue's phase and raised ss_cold to 0.15%. Neither was kept.
+
+Regulation margin
+-----------------
+
+Regulation at ff_hot is 0.94% against 1%, set by the forward DC gain of about 52. Over ten
+mismatch samples at ff_hot it reads 0.89% to 1.10%. We aimed for 0.7% at the worst corner and did
+not reach it. The best figure stays 0.94%, with the single 180 kohm gain resistor.
+
+* A lag-lead gain network: 180 kohm in series with 360 kohm, with a MOS capacitor across the
+  360 kohm. The mid-band gain stayed at 17.3 to 17.6, the DC gain rose to 50 to 52, regulation
+  read 0.19% to 0.32% and the lowest phase margin was 68.3 degrees. The first version put the
+  capacitor from the resistors' midpoint to vss. At 1 MHz err then no longer followed the quiet
+  branch node, and its ripple rose to 0.3% to 0.5%. The capacitor was moved across the 360 kohm,
+  with no DC across it and its nwell on the midpoint, and the ripple came back down.
+* That network winds up. While the loop is saturated, at a fast power-up or when pass_off clears,
+  err sits at a rail and the capacitor charges to 0.6 V. The output then overshot by 26 to 59 mV
+  at 1 mA and took 40 to 60 us to come back. At no load it was still 18 to 47 mV high after
+  400 us, since only the 20 uA divider can pull it down. This is the failure that the design
+  review's mode case guards against, and the plain resistor shows none of it (2 mV at most).
+* Two anti-windup switches across the capacitor. A PMOS gated by the mirror's diode node did
+  nothing, because that node does not collapse when the pair is steered. A complementary pair
+  gated by err cut the overshoot to 22 to 25 mV, and the no-load output was still 15 to 19 mV
+  high after 400 us.
+* A smaller capacitor moves the lag-lead toward the 1 mA crossover. At a quarter of the size the
+  margin at 1 mA fell to 60 degrees.
+
+A gain that rises only below the no-load crossover (3.5 to 7.5 kHz) needs its zero near 1 kHz,
+about 0.9 nF of MOS capacitor (some 0.1 mm2) with the 180 kohm that sets the mid-band gain. A
+clean anti-windup needs a signal that marks power-up and pass-off, routed to the error amplifier,
+which changes the block's ports. We leave the margin as it is and list it as pending.
+
+Error amplifier bench at the wrong operating point
+--------------------------------------------------
+
+The error amplifier's bench held fb at the reference with the pass device's drain tied to 1.4 V,
+so err sat at its open-loop balance. In the regulator the loop puts err at 0.80 to 1.06 V
+depending on the corner and load. At ff 85 C and 1.65 V the bench's err of 1.01 V left the summing
+device M1 28 mV from triode, and err read 0.85% of the input ripple. The bench now closes the loop
+at DC through the divider with the real output capacitor and load, and opens it above 1 Hz. The
+gain, pole and ripple are all taken at the operating point that the regulator gives the block.
+
+At that operating point no single size of the two balance devices holds err below 0.2% over every
+corner, input and load. Three searches over 20 to 25 pairs of widths each, run while the lag-lead
+gain network recorded under "Regulation margin" was in place (at 1 MHz it is the same 180 kohm),
+found at best 0.178% over the PSR rows' inputs (1.75 and 1.95 V) and loads, and 0.198% over 1.65,
+1.75 and 1.95 V at 20 mA. The present pair (32 um on both) holds 0.173% at the PSR rows'
+conditions and reads 0.29% at ss_cold, 1.65 V and 20 mA, where no PSR row applies. The err_ripple row is held at the PSR rows' inputs and loads, since its budget
+comes from the PSR at 1 MHz.
+
+Start-up device for the cascode bias
+------------------------------------
+
+A second start-up device from vin into the cascode bias cni would have sped up the bias, which
+spends most of its start-up time raising cni on the assist current. At ss_cold it brought the
+multiplier into a state with bp at 0 V and 0.9 uA in the reference, so it was removed.
 
 Summing stage out of room
 -------------------------

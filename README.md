@@ -32,30 +32,47 @@ The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb
 
 ## Results
 
-All figures come from one run of `signoff run signoff/atril.toml` on the schematic netlists (junction areas and estimated wire loads included, no layout yet), at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
+All figures come from one run of `signoff run signoff/atril.toml` on the schematic netlists of commit 57575c9 (junction areas and estimated wire loads included, no layout yet), at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row. No figure comes from an extracted layout yet.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -70.0 dB | -57.8 dB (ff_hot, 20 mA, 1.75 V) | met |
-| PSR at 10 kHz, same conditions | at most -50 dB | -66.8 dB | -56.9 dB (ff_hot, 1 mA, 1.75 V) | met |
-| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -67.1 dB | -67.1 dB | met |
-| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 26.2 dB | 26.2 dB | met |
-| Output noise, 10 Hz to 100 kHz, 10 mA | at most 60 uVrms | 39.7 uVrms | 44.5 uVrms (ff_hot) | met |
+| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -70.1 dB | -57.3 dB (ff_hot, 20 mA, 1.75 V) | met |
+| PSR at 10 kHz, same conditions | at most -50 dB | -66.7 dB | -57.0 dB (ff_hot, 1 mA, 1.75 V) | met |
+| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -67.0 dB | -67.0 dB | met |
+| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 26.4 dB | 26.4 dB | met |
+| Output noise, 10 Hz to 100 kHz, 10 mA | at most 60 uVrms | 39.4 uVrms | 44.1 uVrms (ff_hot) | met |
 | Regulation, 1.65 V and 20 mA against no load at 1.8 V | at most 1% | 0.69% | 0.94% (ff_hot) | met |
 | No-load output at 1.65 and 1.95 V | at most 1% | 0.002% | 0.045% (ff_hot) | met |
 | Excursion, 1 to 20 mA step in 100 ns | at most 30 mV | 4.6 mV | 5.7 mV (ff_hot) | met |
 | Quiescent current, no load, test buffer off | at most 300 uA | 265 uA | | met |
-| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -79.0 dB | | met |
+| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -80.4 dB | | met |
 | Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.08% | 0.73% (ff_hot) | met |
-| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 70.6 deg | 69.9 deg (ss_cold) | met |
+| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 70.5 deg | 69.9 deg (ss_cold) | met |
 | Summing amplifier pole, 20 mA | at least 5 MHz | 6.15 MHz | 5.69 MHz (ss_cold) | met |
 | Test buffer phase margin | at least 45 deg | 73.7 deg | 67.4 deg (ff_hot) | met |
-| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.4 uA | 7.8 uA (ss_cold) | met |
-| Stretch: PSR at 1 MHz | at most -50 dB | -70.0 dB | -57.8 dB | met |
-| Stretch: output noise | at most 35 uVrms | 39.7 uVrms | 44.5 uVrms | missed |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.4 uA | 7.15 uA (ss_cold) | met |
+| Stretch: PSR at 1 MHz | at most -50 dB | -70.1 dB | -57.3 dB | met |
+| Stretch: output noise | at most 35 uVrms | 39.4 uVrms | 44.1 uVrms | missed |
 | Model agreement, register bench and reset, register flow | | | | not built |
 
-The configuration also holds the project's own rows from the design review (error amplifier gain, pole and supply ripple, vcm ripple, the summing stage's gain, swing and headroom, and resistor noise). Every one of them is met except the error amplifier's supply ripple at ss_cold, which is on the pending list.
+Regulation has 6% of margin at ff_hot, and over ten mismatch samples there it reads 0.89% to 1.10%. The regulation row holds at the three corners without mismatch, as the specification states it, but this margin is thin. What was tried to widen it is recorded under "Regulation margin" in the design failures.
+
+The configuration also holds the project's own rows, every one met in the same run:
+
+| Own row | Limit | Worst |
+|---|---|---|
+| Error amplifier gain, every corner | 15 to 19 | 16.97 to 17.19 |
+| Error amplifier output pole | at least 3 MHz | 8.77 MHz (ss_cold) |
+| Supply ripple at err at 1 MHz, PSR rows' inputs and loads | at most 0.2% | 0.173% (ss_cold, 20 mA, 1.75 V) |
+| vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.21% |
+| Summing gain, swing and M1 headroom | 3 to 4.5; 1.2; 0 V | 3.13; 1.32; 0.168 V (ss_cold) |
+| Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 20.4 dB |
+| Bias start-up over 10 mismatch samples, ss_cold, both ramps | at least 5 uA | 5.88 uA |
+| No-load output at 1.8 V against 1.4 V over 10 mismatch samples, tt | within 2% | 1.11% |
+| 1 MHz ripple of the whole regulator from a supply ramp, every corner | at most -40 dB | -63.1 dB (ff_hot) |
+| res_high_po noise against 4kTR | 0.9 to 1.1 | 1.00 |
+
+The crossings of process, temperature, supply and resistors that the three corners do not reach are recorded in the crossings note under doc. They run outside CI with `make crossings`.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
@@ -66,7 +83,7 @@ make          # the whole regulator's benches at the typical corner, with their 
 make test     # sizing sweeps, the project's tests, sign-off of every configuration, the pending list
 ```
 
-`make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make figures` redraws the gm/ID plot in doc/figures.
+`make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make figures` redraws the gm/ID plot in doc/figures.
 
 The project needs:
 - ngspice (45 was used) and the SKY130 kit under `$PDK_ROOT` (sky130A);
@@ -80,6 +97,7 @@ The project needs:
 | ip/ | The hand-written SPICE cells and the top level |
 | benches/ | ngspice testbenches, one per bench of the configuration |
 | signoff/ | The sign-off configuration, the locked limits files and the pending list |
+| crossings/ | The configuration of the crossings, which CI never runs |
 | scripts/ | gm/ID sweeps that size the pass device, the design review runs |
 | tests/ | Tests of the Python measurement code, and their inputs in tests/cases |
-| doc/ | Design review, design failures, figures |
+| doc/ | Design review, design failures, crossings, figures |
