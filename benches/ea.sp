@@ -53,7 +53,7 @@ meas ac ea_dc_gain_db find gain_db at=10
 let ea_dc_gain = 10^(ea_dc_gain_db / 20)
 echo "ea_dc_gain = $&ea_dc_gain"
 
-* mid-band gain, above the gain network's lag-lead and below the output pole
+* gain in the band of the loop's crossovers, well below the output pole
 meas ac ea_gain_db find gain_db at=300k
 let ea_gain = 10^(ea_gain_db / 20)
 let drop = gain_db - ea_gain_db

@@ -39,15 +39,16 @@ two large terms. The cascode biases added little.
 * vbn: the summing amplifier's tail switch had its gate at vin and its source on vbn, so its
   overlap capacitance coupled 0.02% of the input ripple onto vbn. The switch now sits after the
   tail's 400 kohm resistor. What is left on vbn is the multiplier's own ripple on bn through the
-  filter. vbn's capacitor went from 7 to 10 pF.
+  filter. The filter capacitors of vbn and vcasn went from 7 to 10 pF each; the search changed
+  both together, and only vbn's was shown to matter for err.
 * With both causes removed the row reads 0.07% to 0.09% at the three corners on the old bench.
 * Longer cascodes in the multiplier made its low-frequency supply sensitivity worse, not better.
   That sensitivity (0.57% of the current per volt at ss_cold) comes from the four-unit side,
   which runs short of V_ds at 1.65 V and -40 C: a narrower diode for the NMOS cascode bias, which
   raised it by 80 mV, cut the sensitivity to 0.41%. It sets the 10 kHz ripple on err (0.16% at
   ss_cold and 1.75 V), which no row holds, and the PSR at 10 kHz keeps 16 dB to its limit.
-* A 14 pF capacitor on vbn halved the ripple again but took 0.9 uA off the ss_cold start-up
-  figure, because the start-up current must charge it. A local RC on the error amplifier's tail
+* 14 pF on vbn and vcasn halved the ripple again but took 0.9 uA off the ss_cold start-up
+  figure, because the start-up current must charge them. A local RC on the error amplifier's tail
   turned the residue's phase and raised ss_cold to 0.15%. Neither was kept.
 
 Regulation margin

@@ -59,7 +59,7 @@ xrf1 bn vbn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2 us with xcf
 xcf1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15 $ 10 pF to vss
 xrf2 bp vbp vin sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2.2 us with xcf2; drawn over an nwell at vin
 xcf2 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 $ 12 pF to vin, against the loads' gate-drain coupling
-xrf3 cni vcasn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 1.4 us with xcf3
+xrf3 cni vcasn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2 us with xcf3
 xcf3 vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15 $ 10 pF to vss
 xrf4 cpi vcasp vin sky130_fd_pr__res_high_po w=0.35 l=400 $ 380 kohm, 5 us with xcf4; drawn over an nwell at vin
 xcf4 vin vcasp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 $ 14 pF to vin
