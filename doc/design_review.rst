@@ -212,8 +212,9 @@ Findings
        minutes.
      - Time one extracted function and psr run first; large MOS capacitors.
      - The time of the whole .ci/run on a clean clone.
-     - Schematic only so far: the sign-off run takes about 2 minutes on 8 cores. The extracted
-       timing lands with the drawn core.
+     - Schematic only so far: the whole .ci/run took 2 min 27 s on a clean clone of commit
+       6246c6e on 8 cores, of which the sign-off run took about 2 minutes. The extracted timing
+       lands with the drawn core.
 
 Checks that found nothing
 -------------------------
