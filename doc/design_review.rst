@@ -167,7 +167,7 @@ Findings
        1.8 V against 1.4 V, 10 samples, tt); regulation over ten samples at ff_hot by
        ``signoff sim ... reg --corner ff_hot``. Extracted: with the drawn core.
      - Not met. A lag-lead gain network reached 0.32% but wound up at power-up and pass-off
-       release (DR8), and two anti-windup switches left 22 to 25 mV of overshoot, so the plain
+       release (DR8), and anti-windup switches left 22 mV of overshoot at best, so the plain
        resistor stays: 0.94% at ff_hot, 0.89% to 1.10% over the ten samples there.
        output_mismatch 1.11% at worst against 2%. On the pending list.
    * - DR16

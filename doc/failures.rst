@@ -69,10 +69,11 @@ not reach it. The best figure stays 0.94%, with the single 180 kohm gain resisto
   at 1 mA and took 40 to 60 us to come back. At no load it was still 18 to 47 mV high after
   400 us, since only the 20 uA divider can pull it down. This is the failure that the design
   review's mode case guards against, and the plain resistor shows none of it (2 mV at most).
-* Two anti-windup switches across the capacitor. A PMOS gated by the mirror's diode node did
+* Anti-windup switches across the capacitor. A PMOS gated by the mirror's diode node did
   nothing, because that node does not collapse when the pair is steered. A complementary pair
   gated by err cut the overshoot to 22 to 25 mV, and the no-load output was still 15 to 19 mV
-  high after 400 us.
+  high after 400 us. Two PMOS gated by the fold nodes left 35 to 52 mV, and their gates on the
+  fold nodes upset the 1 MHz balance, so err carried 0.9% of the input ripple.
 * A smaller capacitor moves the lag-lead toward the 1 mA crossover. At a quarter of the size the
   margin at 1 mA fell to 60 degrees.
 
