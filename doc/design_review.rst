@@ -69,9 +69,9 @@ Findings
        ends, regulation at ss_cold.
      - A_EA 16.97 to 17.19, pole 8.8 to 10.0 MHz, taken with the loop closed at DC so that err
        sits where the regulator puts it. With 10 mohm of ESR the crossover at 20 mA is
-       1.2 to 1.35 MHz, so the pole is at least 5.8 times higher. With 200 mohm the ESR zero
+       1.2 to 1.35 MHz, so the pole is at least 6.5 times higher. With 200 mohm the ESR zero
        flattens the loop gain near unity and the crossover moves to 4.9 to 5.9 MHz, where the
-       margin is 85 to 96 deg. Phase margin at least 69.9 deg over all 18 runs. Regulation 0.58%
+       margin is 85 to 96 deg at 20 mA. Phase margin at least 69.9 deg over all 18 runs. Regulation 0.58%
        at ss_cold, 0.94% at ff_hot.
    * - DR5
      - high
@@ -154,8 +154,8 @@ Findings
      - vbp's filter resistor body (moved over an nwell at vin) and the summing tail switch's
        gate coupling on vbn were the causes. With both removed the row read 0.07% to 0.09% on the
        bench then in use, which held fb at the reference. On the bench that closes the loop at
-       DC it reads 0.05% to 0.17%. The balance still tracks only within about
-       0.2% over corners, inputs and loads: 0.29% at ss_cold, 1.65 V, 20 mA (no PSR row there)
+       DC it reads 0.05% to 0.17%. The balance still tracks only within about 0.2% over
+       corners, inputs and loads: 0.29% at ss_cold, 1.65 V, 20 mA (no PSR row there)
        and 0.201% at the ff, 85 C, 1.65 V, 1 mA crossing, both listed. Extracted: pending.
    * - DR15
      - high

@@ -40,13 +40,13 @@ two large terms. The cascode biases added little.
   overlap capacitance coupled 0.02% of the input ripple onto vbn. The switch now sits after the
   tail's 400 kohm resistor. What is left on vbn is the multiplier's own ripple on bn through the
   filter. The filter capacitors of vbn and vcasn went from 7 to 10 pF each; the search changed
-  both together, and only vbn's was shown to matter for err.
+  both together, and the bias-input tests above showed vcasn's ripple to add little to err.
 * With both causes removed the row reads 0.07% to 0.09% at the three corners on the old bench.
 * Longer cascodes in the multiplier made its low-frequency supply sensitivity worse, not better.
   That sensitivity (0.57% of the current per volt at ss_cold) comes from the four-unit side,
   which runs short of V_ds at 1.65 V and -40 C: a narrower diode for the NMOS cascode bias, which
-  raised it by 80 mV, cut the sensitivity to 0.41%. It sets the 10 kHz ripple on err (0.16% at
-  ss_cold and 1.75 V), which no row holds, and the PSR at 10 kHz keeps 16 dB to its limit.
+  raised it by 80 mV, cut the sensitivity to 0.41%. It sets the 10 kHz ripple on err (up to 0.18%
+  at ss_cold), which no row holds, and the PSR at 10 kHz keeps 7 dB to its limit.
 * 14 pF on vbn and vcasn halved the ripple again but took 0.9 uA off the ss_cold start-up
   figure, because the start-up current must charge them. A local RC on the error amplifier's tail
   turned the residue's phase and raised ss_cold to 0.15%. Neither was kept.
@@ -92,13 +92,14 @@ device M1 28 mV from triode, and err read 0.85% of the input ripple. The bench n
 at DC through the divider with the real output capacitor and load, and opens it above 1 Hz. The
 gain, pole and ripple are all taken at the operating point that the regulator gives the block.
 
-At that operating point no single size of the two balance devices holds err below 0.2% over every
-corner, input and load. Three searches over 20 to 25 pairs of widths each, run while the lag-lead
-gain network recorded under "Regulation margin" was in place (at 1 MHz it is the same 180 kohm),
-found at best 0.178% over the PSR rows' inputs (1.75 and 1.95 V) and loads, and 0.198% over 1.65,
-1.75 and 1.95 V at 20 mA. The present pair (32 um on both) holds 0.173% at the PSR rows'
-conditions and reads 0.29% at ss_cold, 1.65 V and 20 mA, where no PSR row applies. The err_ripple row is held at the PSR rows' inputs and loads, since its budget
-comes from the PSR at 1 MHz.
+At that operating point the balance between the fold nodes, the off PMOS drains and the summing
+device's gate-drain coupling holds only within about 0.2% of the input ripple over corners, inputs
+and loads. Three searches over 20 to 25 pairs of balance widths each, run while the lag-lead gain
+network recorded under "Regulation margin" was in place (at 1 MHz it is the same 180 kohm), found
+at best 0.178% over the PSR rows' inputs (1.75 and 1.95 V) and loads, and 0.198% over 1.65, 1.75
+and 1.95 V at 20 mA. The present pair (32 um on both) holds 0.173% at the PSR rows' conditions and
+reads 0.29% at ss_cold, 1.65 V and 20 mA, where no PSR row applies. The err_ripple row is held at
+the PSR rows' inputs and loads, since its budget comes from the PSR at 1 MHz.
 
 Start-up device for the cascode bias
 ------------------------------------
