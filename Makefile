@@ -55,7 +55,7 @@ review:
 	bash scripts/review.sh build/review
 
 # Shortest bench of each block at the crossings of process, temperature, supply and passives.
-# The verdict and every figure are kept in build/crossings.txt; doc/crossings.rst records them.
+# The verdict and every figure are kept in build/crossings.txt, and the crossings note records them.
 crossings:
 	@mkdir -p build
 	$(SIGNOFF) run crossings/atril_crossings.toml -v > build/crossings.txt; \

@@ -87,8 +87,9 @@ Findings
      - 1% of vin on err at 1 MHz would use up the residue that the 12 dB screen leaves.
      - At most 0.2% on err. k and the zero set from the whole regulator.
      - Own row err_ripple (``ea`` bench). ``ffoff`` prints err/vin beside delta_db.
-     - Held at the PSR rows' inputs and loads since DR14: 0.05% to 0.17% over the three
-       corners. ffoff 26.4 dB at both ESR ends.
+     - Held from 1.65 to 1.95 V at 1, 5 and 20 mA since DR14: 0.05% to 0.17% from 1.75 V up,
+       0.29% at ss_cold and 1.65 V, so the row is on the pending list. ffoff 26.4 dB at both ESR
+       ends.
    * - DR7
      - medium
      - Key 1010 repeats under a 2-bit shift, so a cut frame can switch the pass device off.
@@ -149,14 +150,14 @@ Findings
        from a net with vin ripple uses the whole 0.2% once drawn.
      - Remove the bias's ripple at its cause; draw err and the fold nodes with vss shields; set
        any balance on the extracted netlist at all three corners.
-     - Own row err_ripple (``ea`` bench, loop closed at DC) at 1.75 and 1.95 V and 1, 5 and 20 mA
-       at every corner, schematic; crossings run. Extracted: with the drawn core.
+     - Own row err_ripple (``ea`` bench, loop closed at DC) at 1.65, 1.75, 1.8 and 1.95 V and 1,
+       5 and 20 mA at every corner, schematic; crossings run. Extracted: with the drawn core.
      - vbp's filter resistor body (moved over an nwell at vin) and the summing tail switch's
        gate coupling on vbn were the causes. With both removed the row read 0.07% to 0.09% on the
        bench then in use, which held fb at the reference. On the bench that closes the loop at
-       DC it reads 0.05% to 0.17%. The balance still tracks only within about 0.2% over
-       corners, inputs and loads: 0.29% at ss_cold, 1.65 V, 20 mA (no PSR row there)
-       and 0.201% at the ff, 85 C, 1.65 V, 1 mA crossing, both listed. Extracted: pending.
+       DC it reads 0.05% to 0.17% from 1.75 V up. The balance still tracks only within about
+       0.2% over corners, inputs and loads: 0.29% at ss_cold, 1.65 V, 20 mA and 0.201% at
+       ff_hot, 1.65 V, 1 mA, so the row is on the pending list. Extracted: pending.
    * - DR15
      - high
      - Regulation at ff_hot was 0.94% against 1%, so a few mV of offset or one mismatch draw

@@ -98,8 +98,8 @@ and loads. Three searches over 20 to 25 pairs of balance widths each, run while 
 network recorded under "Regulation margin" was in place (at 1 MHz it is the same 180 kohm), found
 at best 0.178% over the PSR rows' inputs (1.75 and 1.95 V) and loads, and 0.198% over 1.65, 1.75
 and 1.95 V at 20 mA. The present pair (32 um on both) holds 0.173% at the PSR rows' conditions and
-reads 0.29% at ss_cold, 1.65 V and 20 mA, where no PSR row applies. The err_ripple row is held at
-the PSR rows' inputs and loads, since its budget comes from the PSR at 1 MHz.
+reads 0.29% at ss_cold, 1.65 V and 20 mA, where no PSR row applies. The err_ripple row is held over
+the whole input range at the PSR rows' loads, so it misses at 1.65 V and stays on the pending list.
 
 Start-up device for the cascode bias
 ------------------------------------

@@ -57,13 +57,13 @@ All figures come from one run of `signoff run signoff/atril.toml` on the schemat
 
 Regulation has 6% of margin at ff_hot, and over ten mismatch samples there it reads 0.89% to 1.10%. The regulation row holds at the three corners without mismatch, as the specification states it, but this margin is thin. What was tried to widen it is recorded under "Regulation margin" in the design failures.
 
-The configuration also holds the project's own rows, every one met in the same run:
+The configuration also holds the project's own rows. Every one is met in the same run except the error amplifier's supply ripple at 1.65 V, which is on the pending list:
 
 | Own row | Limit | Worst |
 |---|---|---|
 | Error amplifier gain, every corner | 15 to 19 | 16.97 to 17.19 |
 | Error amplifier output pole | at least 3 MHz | 8.77 MHz (ss_cold) |
-| Supply ripple at err at 1 MHz, PSR rows' inputs and loads | at most 0.2% | 0.173% (ss_cold, 20 mA, 1.75 V) |
+| Supply ripple at err at 1 MHz, 1.65 to 1.95 V, 1 to 20 mA | at most 0.2% | 0.29% (ss_cold, 20 mA, 1.65 V), missed; 0.17% from 1.75 V up |
 | vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.21% |
 | Summing gain, swing and M1 headroom | 3 to 4.5; 1.2; 0 V | 3.13; 1.32; 0.168 V (ss_cold) |
 | Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 20.4 dB |
