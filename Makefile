@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_BASE ?= python3
 
-.PHONY: all typical test pytest signoff pending gmid figures review crossings clean
+.PHONY: all typical test gds pytest signoff pending gmid figures review crossings clean
 
 # TYPICAL CORNER
 all: typical
@@ -25,7 +25,11 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # FULL CHECK
-test: gmid pytest signoff pending
+test: gds gmid pytest signoff pending
+
+# DRAWN CORE
+gds: $(VENV)/.installed
+	$(PYTHON) layout/atril_core.py build/gds
 
 # The pass device in ip/atril_pass.spice must carry the size that the sweeps choose.
 gmid: $(VENV)/.installed
@@ -38,8 +42,9 @@ gmid: $(VENV)/.installed
 	  { echo "gmid: ip/atril_pass.spice does not carry the chosen size ($$size)"; exit 1; }; \
 	  echo "gmid: ip/atril_pass.spice carries the chosen size"
 
-figures: $(VENV)/.installed
+figures: $(VENV)/.installed gds
 	$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid --figure doc/figures/gmid.png
+	$(PYTHON) scripts/core_figure.py --gds build/gds --out doc/figures/core.png
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 Atril error amplifier in open loop at the regulator's operating point
+.include ip/atril_wires.spice
 .param vdd=1.8 iload=0.02 esr=0.01
 
 * SUPPLY AND REFERENCE
@@ -32,6 +33,7 @@ xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
 xff vin 0 err gate vbn vcm ffoff passoff atril_ff
 xpass vin 0 gate vout fb_div passoff atril_pass
 xtbuf vin 0 atb atben sel0 sel1 fb err gate vcm vbn rstn atril_tbuf
+xwires vin 0 err gate vcm vbn vbp vcasn vcasp atril_wires
 catb atb 0 20p
 ratb atb 0 10meg
 

@@ -1,5 +1,6 @@
 Atril feed-forward screen
 .include ip/atril_ldo.spice
+.include ip/atril_wires.spice
 .param vdd=1.8 iload=0.02 esr=0.01 ffoff=0
 
 * SUPPLY AND REFERENCE

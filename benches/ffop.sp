@@ -1,5 +1,6 @@
 Atril summing stage operating point
 .include ip/atril_ldo.spice
+.include ip/atril_wires.spice
 .param vdd=1.8 iload=0.02 esr=0.01
 
 * SUPPLY AND REFERENCE
@@ -29,25 +30,19 @@ ratb atb 0 10meg
 
 .control
 op
-let itail = 1e6 * @m.xdut.xff.xtail.msky130_fd_pr__nfet_01v8[id]
-let i1 = 1e6 * @m.xdut.xff.xm1.msky130_fd_pr__nfet_01v8[id]
-let i2 = @m.xdut.xff.xm2.msky130_fd_pr__nfet_01v8[id]
-let swing = (v(vin) - v(xdut.gate)) * itail / i1
-let m1_margin = @m.xdut.xff.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xff.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_margin = @m.xdut.xff.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xff.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin = @m.xdut.xff.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xff.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-let gds_gm = @m.xdut.xpass.xpass.msky130_fd_pr__pfet_01v8[gds] / @m.xdut.xpass.xpass.msky130_fd_pr__pfet_01v8[gm]
+* NODE VOLTAGES ONLY
+* The pair's sources each feed the tail through one equal R_S unit, so the drops across them
+* give the split of the tail current without a device probe.
+let drop1 = v(xdut.xff.s1) - v(xdut.xff.tail)
+let drop2 = v(xdut.xff.s2) - v(xdut.xff.tail)
+let swing_ratio = (drop1 + drop2) / drop1
+let m1_vds = v(xdut.gate) - v(xdut.xff.s1)
+let m1_vgd = v(xdut.err) - v(xdut.gate)
 echo "vout_v = $&v(vout)"
 echo "gate_v = $&v(xdut.gate)"
 echo "err_v = $&v(xdut.err)"
-echo "tail_ua = $&itail"
-echo "m1_ua = $&i1"
-echo "swing_v = $&swing"
-let swing_ratio = swing / (v(vin) - v(xdut.gate))
 echo "swing_ratio = $&swing_ratio"
-echo "m1_sat_margin_v = $&m1_margin"
-echo "m2_sat_margin_v = $&m2_margin"
-echo "tail_sat_margin_v = $&tail_margin"
-echo "pass_gds_gm = $&gds_gm"
+echo "m1_vds_v = $&m1_vds"
+echo "m1_vgd_v = $&m1_vgd"
 .endc
 .end

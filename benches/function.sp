@@ -1,5 +1,6 @@
 Atril function from a supply ramp with buck ripple
 .include ip/atril_ldo.spice
+.include ip/atril_wires.spice
 .param vdd=1.8 iload=0.01 esr=0.01 ripple=0.02
 
 * SUPPLY AND REFERENCE

@@ -1,5 +1,6 @@
 Atril quiescent current
 .include ip/atril_ldo.spice
+.include ip/atril_wires.spice
 .param vdd=1.8 esr=0.01
 
 * SUPPLY AND REFERENCE

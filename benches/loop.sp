@@ -1,4 +1,7 @@
 Atril regulation loop gain by double injection
+.include ip/atril_wires.spice
+.include ip/atril_pass.spice
+.include ip/atril_tbuf.spice
 .param vdd=1.8 iload=0.02 esr=0.01 vinject=1 iinject=0
 
 * SUPPLY AND REFERENCE
@@ -24,6 +27,7 @@ xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
 xff vin 0 err gate vbn vcm ffoff passoff atril_ff
 xpass vin 0 gate vout fb_div passoff atril_pass
 xtbuf vin 0 atb atben sel0 sel1 fb err gate vcm vbn rstn atril_tbuf
+xwires vin 0 err gate vcm vbn vbp vcasn vcasp atril_wires
 vinj fb fb_div dc 0 ac {vinject}
 iinj 0 fb dc 0 ac {iinject}
 

@@ -1,5 +1,6 @@
 Atril output noise
 .include ip/atril_ldo.spice
+.include ip/atril_wires.spice
 .param vdd=1.8 iload=0.01 esr=0.01
 
 * SUPPLY AND REFERENCE

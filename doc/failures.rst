@@ -159,3 +159,51 @@ Bench measurement errors
 * The first loop bench took the current-injection ratio with the wrong sign and read a loop gain
   of -6 dB at 100 Hz. The ratio is now the current into the divider over the current into the
   error amplifier.
+
+Resistor units against their model
+----------------------------------
+
+When the resistors were rewritten as the units drawn, the unit lengths were first worked out
+from the generic res_high_po model, while extraction names a 0.35 um body
+sky130_fd_pr__res_high_po_0p35, whose head and sheet resistance differ. A 17.25 um unit read
+18.1 kohm at tt instead of 19.8, which would have taken the error amplifier's gain from 17.2 to
+15.9.
+
+* Fix: every unit is written under the name that extraction gives it, and each length was
+  checked in a .op at tt. The gain and level-shift units are 18.95 um long. The divider, tail and
+  filter units kept their lengths, so R_F1 is 437 kohm, R_T 354 kohm and the bias filters
+  177 and 355 kohm. alpha is a ratio of equal units and did not move.
+
+Finger width of the drawn bias devices
+--------------------------------------
+
+The first drawing of atril_bias split wide devices into narrower fingers than the schematic's.
+The kit's models are binned by finger width, so two 5 um fingers carry 4.8% less current than
+one 10 um finger, and four 5 um PMOS fingers 32% more. The reference current rose 9% and the
+regulator dropped out at ss_cold.
+
+* Fix: every device is drawn in fingers of its schematic width, and the schematic's nf says how
+  many.
+
+Ripple on err from the drawn bias wiring
+----------------------------------------
+
+With the three blocks extracted, err carries 0.36 to 0.73% of the input ripple at 1 MHz on
+every corner, input and load, against 0.05 to 0.29% on the schematic. Extracting one block at a
+time (tt, 1.8 V, 20 mA) gave 0.065% with atril_ea alone, 0.38% with atril_ff alone and 0.60% with
+atril_bias alone. Magic puts part of each wire's capacitance on the substrate even over the
+nwell, so vbp and vcasp, which follow vin, gained 4.3 and 3.8 fF to vss. Their ripple roughly
+doubled (vbp 0.054 to 0.102%), and the folding sources turned it into err ripple. In atril_ff,
+1.4 fF between M1's poly fingers and its own drain strips couples err to the gate.
+
+* A sweep of the balance devices' finger (16 to 32 um, all three blocks extracted) left at least
+  0.49% at tt, with the minimum near 20 um.
+* vbp's and vcasp's capacitors to vin raised from 20 units to 31, 42 and 53 (up to about 32 pF
+  each), with the balance finger at 20 to 24 um. 53 units and a 22 um finger gave 0.05% at tt,
+  0.14 to 0.19% at ff_hot and 0.31% at ss_cold and 1.65 V. But the larger filter capacitors hold
+  bp through its filter resistor for longer after a fast supply ramp, and the bias current 20 us
+  after a 1 us ramp at ss_cold fell to 2.6 uA (5.5 uA at 31 units, where err still read 0.27 to
+  0.34%).
+* Not fixed. The capacitors are back at 20 units and the balance finger at 24 um. The row stays
+  on the pending list with these figures. The next attempt is to keep the wiring of vbp and vcasp
+  off the substrate (a vin-tied shield under the tracks) rather than add capacitance.

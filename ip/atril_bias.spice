@@ -11,8 +11,12 @@ xn2b n2 bn sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 xn2c n2 bn sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units give K = 4
 xn2d n2 bn sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units give K = 4
 xn2k bp cni n2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode, matches xn1k
-* R_B sets 10.4 uA at tt, which leaves 8.0 uA at ss_cold
-xrb sb vss vss sky130_fd_pr__res_high_po w=1.41 l=24.5 $ 5.9 kohm, R_B
+* R_B sets 10.6 uA at tt, which leaves 8.1 uA at ss_cold
+xrb1 sb rb1 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_B, five units of the summing amplifier's R_L unit
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_B
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_B
+xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_B
+xrb5 rb4 vss vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_B, 5.8 kohm in all
 xp3 p3 bp vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 1:1 mirror
 xp3k bn cpi p3 vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode
 xp4 p4 bp vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, mirror input
@@ -39,8 +43,6 @@ xn9 vin d cpi vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10
 xn10 cpi bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 uA follower bias
 * Compensation: xcd makes d the loop's dominant node. It goes to vin because d follows vin.
 xcd vin d vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ about 0.4 pF, 80 degrees of margin with cpi's gate load
-* wire estimate
-cd d vss 10f
 
 * START-UP
 * xsu feeds bn from vin until cni reaches its running level. xsdet senses cni and not bn, because bn
@@ -55,13 +57,29 @@ xsdet su cni vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 * because its loop leaves the most ripple at 1 MHz. The resistors of the two vin-referenced outputs
 * sit over an nwell at vin: over the substrate their body capacitance pulled vbp toward vss and
 * left 0.04% of the input ripple on it at 1 MHz, which the folding sources turned into err ripple.
-xrf1 bn vbn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2 us with xcf1
+xrf1a bn rf1_1 vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ four units
+xrf1b rf1_1 rf1_2 vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf1c rf1_2 rf1_3 vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf1d rf1_3 vbn vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ 177 kohm, 1.8 us with xcf1
 xcf1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15 $ 10 pF to vss
-xrf2 bp vbp vin sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2.2 us with xcf2; drawn over an nwell at vin
+xrf2a bp rf2_1 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ four units over the nwell at vin
+xrf2b rf2_1 rf2_2 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf2c rf2_2 rf2_3 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf2d rf2_3 vbp vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ 177 kohm, 2.1 us with xcf2
 xcf2 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 $ 12 pF to vin, against the loads' gate-drain coupling
-xrf3 cni vcasn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm, 2 us with xcf3
+xrf3a cni rf3_1 vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ four units
+xrf3b rf3_1 rf3_2 vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf3c rf3_2 rf3_3 vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf3d rf3_3 vcasn vss sky130_fd_pr__res_high_po_0p35 l=43.6 $ 177 kohm, 1.8 us with xcf3
 xcf3 vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15 $ 10 pF to vss
-xrf4 cpi vcasp vin sky130_fd_pr__res_high_po w=0.35 l=400 $ 380 kohm, 5 us with xcf4; drawn over an nwell at vin
+xrf4a cpi rf4_1 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ eight units over the nwell at vin
+xrf4b rf4_1 rf4_2 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf4c rf4_2 rf4_3 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf4d rf4_3 rf4_4 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf4e rf4_4 rf4_5 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf4f rf4_5 rf4_6 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf4g rf4_6 rf4_7 vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ filter unit
+xrf4h rf4_7 vcasp vin sky130_fd_pr__res_high_po_0p35 l=43.6 $ 355 kohm, 5 us with xcf4
 xcf4 vin vcasp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 $ 14 pF to vin
 
 * VCM REFERENCE
@@ -70,8 +88,14 @@ xcf4 vin vcasp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 * pair's cascode gate 0.2 V higher.
 xpr pr vbp vin vin sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter unit, 2.5 to 3 uA
 xprk vcg vcasp pr vin sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter-unit cascode
-xrcg vcg vref vss sky130_fd_pr__res_high_po w=0.69 l=160 $ 76 kohm, 0.2 V step
-xrvcm vref dref vss sky130_fd_pr__res_high_po w=0.69 l=173 $ 64 kohm, R_vcm
+xrcga vcg rcg1 vss sky130_fd_pr__res_high_po_0p69 l=37.0 $ four units
+xrcgb rcg1 rcg2 vss sky130_fd_pr__res_high_po_0p69 l=37.0 $ unit of xrcg
+xrcgc rcg2 rcg3 vss sky130_fd_pr__res_high_po_0p69 l=37.0 $ unit of xrcg
+xrcgd rcg3 vref vss sky130_fd_pr__res_high_po_0p69 l=37.0 $ 72 kohm, 0.2 V step
+xrvcma vref rvcm1 vss sky130_fd_pr__res_high_po_0p69 l=40.05 $ four units
+xrvcmb rvcm1 rvcm2 vss sky130_fd_pr__res_high_po_0p69 l=40.05 $ unit of R_vcm
+xrvcmc rvcm2 rvcm3 vss sky130_fd_pr__res_high_po_0p69 l=40.05 $ unit of R_vcm
+xrvcmd rvcm3 dref vss sky130_fd_pr__res_high_po_0p69 l=40.05 $ 78 kohm, R_vcm
 xnd dref dref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter unit, unit current density
 xcref vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 7 pF against the 1 MHz ripple
 xccg vss vcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 7 pF against drain coupling
@@ -96,10 +120,12 @@ xpak dg vcasp pa vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xpbk y vcasp pb vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at unit density
 * Series RC on y: below about 170 kHz y is a high-impedance node and the loop gain is high, above it
 * xrz sets the gain, so the loop crosses near 4.5 MHz with vcm's own capacitor as the dominant pole.
-xrz y z vss sky130_fd_pr__res_high_po w=0.69 l=300 $ 140 kohm, mid-band gain of the loop
+xrza y rz1 vss sky130_fd_pr__res_high_po_0p69 l=46.3 $ six units
+xrzb rz1 rz2 vss sky130_fd_pr__res_high_po_0p69 l=46.3 $ unit of xrz
+xrzc rz2 rz3 vss sky130_fd_pr__res_high_po_0p69 l=46.3 $ unit of xrz
+xrzd rz3 rz4 vss sky130_fd_pr__res_high_po_0p69 l=46.3 $ unit of xrz
+xrze rz4 rz5 vss sky130_fd_pr__res_high_po_0p69 l=46.3 $ unit of xrz
+xrzf rz5 z vss sky130_fd_pr__res_high_po_0p69 l=46.3 $ 134 kohm, mid-band gain of the loop
 xcz vss z vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 7 pF sets the zero
 xcvcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=30 $ about 90 pF of bypass
-* wire estimate
-cy y vss 10f
-cvcm vcm vss 30f $ wire estimate, vcm to the summing amplifier and the mux
 .ends atril_bias

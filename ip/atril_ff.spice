@@ -12,11 +12,20 @@ xpon2 poa pob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpop2 poa pob vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for equal edges
 
 * TAIL BIAS
-* The tail gate is fed from vbn through an RC of about 1.7 us, so the tail comes up slowly after
+* The tail gate is fed from vbn through an RC of about 1.5 us, so the tail comes up slowly after
 * start-up and after pass_off clears. The RC also filters vbn's supply ripple. The switch sits
 * after the resistor because its gate is at vin: on the vbn side its overlap capacitance put
 * 0.02% of the input ripple on the error amplifier's tail bias.
-xrt vbn tsw vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm
+xrt1 vbn rt1 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit, 354 kohm in all
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt6 rt5 rt6 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt7 rt6 rt7 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt8 rt7 rt8 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt9 rt8 rt9 vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
+xrt10 rt9 tsw vss sky130_fd_pr__res_high_po_0p35 l=34.65 $ R_T unit
 xtsw tsw pob tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
 xct vss tailg vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38 $ 4.2 pF in inversion
 xtoff tailg poa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off while pass_off is high
@@ -27,25 +36,68 @@ xtail tail tailg vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29.0
 * SUMMING PAIR
 * Degeneration of g_m R_S near 0.75 holds A_s near 3.5 with the pair in moderate inversion, and
 * widens the input range for the imbalance of 20 mA at 1.65 V.
-xrs1 tail s1 vss sky130_fd_pr__res_high_po w=1 l=0.8 $ 640 ohm
-xrs2 tail s2 vss sky130_fd_pr__res_high_po w=1 l=0.8 $ 640 ohm, matches xrs1
-xm1 gate err s1 vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 nf=4 ad=5.438 as=8.156 pd=38.66 ps=57.99 $ W/L 75 at 90 uA, near the bias unit's current density
-xm2 vin b s2 vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 nf=4 ad=5.438 as=8.156 pd=38.66 ps=57.99 $ matches xm1, drains straight into vin
+xrs1 tail s1 vss sky130_fd_pr__res_high_po_1p41 l=1.42 $ 605 ohm
+xrs2 tail s2 vss sky130_fd_pr__res_high_po_1p41 l=1.42 $ matches xrs1
+xm1 gate err s1 vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 nf=4 ad=5.438 as=10.875 pd=38.66 ps=77.32 $ W/L 75 at 90 uA, near the bias unit's current density
+xm2 vin b s2 vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 nf=4 ad=5.438 as=10.875 pd=38.66 ps=77.32 $ matches xm1, drains straight into vin
 
 * LOAD
-xrl vin gate vss sky130_fd_pr__res_high_po w=1 l=31.5 $ 10.6 kohm, gate pole of 5.7 MHz at ss_cold with the 2.7 pF pass gate
+xrl1 vin rl1 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit, 10.4 kohm in all: gate pole near 5.8 MHz at ss_cold with the 2.7 pF pass gate
+xrl2 rl1 rl2 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl3 rl2 rl3 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl4 rl3 rl4 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl5 rl4 rl5 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl6 rl5 rl6 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl7 rl6 rl7 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl8 rl7 rl8 vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
+xrl9 rl8 gate vss sky130_fd_pr__res_high_po_1p41 l=3.83 $ R_L unit
 
 * FEED-FORWARD DIVIDER
-* About 1.8 uA from vin to vcm. alpha = R_F2/(R_F1 + R_F2) = 0.049 gives k = A_s alpha near 0.17,
+* About 1.9 uA from vin to vcm. alpha = R_F2/(R_F1 + R_F2) = 2/41 gives k = A_s alpha near 0.17,
 * centred on g_ds/g_m of the pass device (0.09 to 0.21 over the PSR rows' loads, inputs and corners).
 xffsw swn ffsw vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm, small against R_F1
-xrf1 swn b vss sky130_fd_pr__res_high_po w=0.35 l=485 $ R_F1, 485 kohm
-xrf2 b vcm vss sky130_fd_pr__res_high_po w=0.35 l=24 $ R_F2, 25 kohm
+xrf1_1 swn rf1_1 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit, 11.2 kohm at tt, 437 kohm in all
+xrf1_2 rf1_1 rf1_2 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_3 rf1_2 rf1_3 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_4 rf1_3 rf1_4 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_5 rf1_4 rf1_5 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_6 rf1_5 rf1_6 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_7 rf1_6 rf1_7 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_8 rf1_7 rf1_8 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_9 rf1_8 rf1_9 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_10 rf1_9 rf1_10 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_11 rf1_10 rf1_11 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_12 rf1_11 rf1_12 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_13 rf1_12 rf1_13 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_14 rf1_13 rf1_14 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_15 rf1_14 rf1_15 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_16 rf1_15 rf1_16 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_17 rf1_16 rf1_17 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_18 rf1_17 rf1_18 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_19 rf1_18 rf1_19 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_20 rf1_19 rf1_20 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_21 rf1_20 rf1_21 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_22 rf1_21 rf1_22 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_23 rf1_22 rf1_23 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_24 rf1_23 rf1_24 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_25 rf1_24 rf1_25 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_26 rf1_25 rf1_26 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_27 rf1_26 rf1_27 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_28 rf1_27 rf1_28 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_29 rf1_28 rf1_29 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_30 rf1_29 rf1_30 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_31 rf1_30 rf1_31 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_32 rf1_31 rf1_32 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_33 rf1_32 rf1_33 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_34 rf1_33 rf1_34 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_35 rf1_34 rf1_35 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_36 rf1_35 rf1_36 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_37 rf1_36 rf1_37 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_38 rf1_37 rf1_38 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf1_39 rf1_38 b vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F1 unit
+xrf2_1 b rf2_1 vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F2 unit, the same as R_F1's, 22.4 kohm in all
+xrf2_2 rf2_1 vcm vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ R_F2 unit
 * Zero of the feed-forward path against the quadrature residue of the gate pole and C_gd. Its size
 * was set from the PSR at 1 MHz over the corners and the feed-forward screen at tt.
-xcff b swn b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 0.12 pF
-
-* WIRE ESTIMATES
-cgate gate vss 20f $ wire estimate, M1 drain to the block edge
-cb b vss 20f $ wire estimate
+xcff b swn b vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ about 0.12 pF
 .ends atril_ff

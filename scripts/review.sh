@@ -14,9 +14,9 @@ run() {
 }
 
 # summing stage headroom at the crossings of supply and load
-run dr1_ss_cold ffop --corner ss_cold --at vdd=1.65 --at iload=0.02 --schematic
-run dr1_ff_hot_1v75 ffop --corner ff_hot --at vdd=1.75 --at iload=0.001,0.02 --schematic
-run dr1_ff_hot_noload ffop --corner ff_hot --at vdd=1.95 --at iload=0 --schematic
+run dr1_ss_cold ffdev --corner ss_cold --at vdd=1.65 --at iload=0.02 --schematic
+run dr1_ff_hot_1v75 ffdev --corner ff_hot --at vdd=1.75 --at iload=0.001,0.02 --schematic
+run dr1_ff_hot_noload ffdev --corner ff_hot --at vdd=1.95 --at iload=0 --schematic
 
 # pass device g_ds/g_m and the 10 kHz rows at their worst corners
 run dr3_pass passop --corner ss_cold
