@@ -11,7 +11,8 @@ specification was eased.
 The results below come from the schematic netlists of commit 57575c9 (junction areas and
 estimated wire loads, no layout). "Sign-off run" is ``signoff run signoff/atril.toml``; "review
 run" is ``make review``, which keeps each output in ``build/review/NAME.txt`` under the name given
-in brackets; "crossings run" is ``make crossings``. No result comes from an extracted layout yet.
+in brackets; "crossings run" is ``make crossings``. Rows DR14 and DR16 to DR21 also give results on the extracted core, from the sign-off run of
+commit 31c33ee.
 
 Findings
 --------
@@ -157,7 +158,9 @@ Findings
        bench then in use, which held fb at the reference. On the bench that closes the loop at
        DC it reads 0.05% to 0.17% from 1.75 V up. The balance still tracks only within about
        0.2% over corners, inputs and loads: 0.29% at ss_cold, 1.65 V, 20 mA and 0.201% at
-       ff_hot, 1.65 V, 1 mA, so the row is on the pending list. Extracted: pending.
+       ff_hot, 1.65 V, 1 mA. Extracted (sign-off run of 31c33ee): 0.36% to 0.73% everywhere,
+       from the drawn bias wiring and M1's err-to-gate coupling; a balance sweep and larger vbp and
+       vcasp capacitors were tried (design failures). On the pending list.
    * - DR15
      - high
      - Regulation at ff_hot was 0.94% against 1%, so a few mV of offset or one mismatch draw
@@ -176,14 +179,17 @@ Findings
      - ffop.sp reads atril_ff's devices by name, which extraction renumbers.
      - CI benches measure node voltages; device figures stay in review benches on the schematic.
      - Sign-off run with the layout keys.
-     - Lands with the drawn core. ffop still feeds the own rows summing_swing and
-       summing_headroom, so it must move to node voltages then.
+     - ffop now takes the split of the tail current from the drops across R_S1 and R_S2
+       (1.8306 on both benches at tt, 1.65 V). M1's saturation margin moved to the review
+       bench ffdev on the schematic. No bench failed on a probe in the sign-off run of 31c33ee.
    * - DR17
      - medium
      - A drawn atril_ff that keeps its schematic wire estimates counts the inner wires twice.
      - Inner estimates go when a block is drawn; err, gate, vcm and b keep estimates at the top.
      - ff_pole and loop_stability at every corner, extracted.
-     - Lands with the drawn core.
+     - Sign-off run of 31c33ee with the three blocks extracted and err, gate, vcm and the bias
+       lines estimated at the top (ip/atril_wires.spice): ff_pole 5.79 MHz, loop margin
+       66.5 deg, both at ss_cold.
    * - DR18
      - medium
      - R_L and R_B drawn unlike each other drift apart with the resistor corner, so A_s leaves its
@@ -193,29 +199,31 @@ Findings
      - On the schematic A_s stays 3.15 to 3.65 and every PSR row holds (worst -57.3 dB at 1 MHz,
        -57.0 dB at 10 kHz). The screen reads 22.2 and 26.5 dB at tt with resistors low and
        high, but falls to 8.1 to 9.4 dB at 85 C on fast silicon at 1.75 V, which is listed.
-       Drawn widths: with the drawn core.
+       R_L and R_B are now units of one 1p41 unit (9 and 5). Crossings not rerun on the
+       extracted core.
    * - DR19
      - medium
      - A circuit fault patched in the schematic alone fails LVS first.
      - Circuit faults patch the schematic and the layout script alike.
      - The three faults, each failing its named check.
-     - Lands with the drawn core; the faults are on the pending list.
+     - Every run of 31c33ee: fault_bias_startup fails bias_startup, fault_rf1_half fails ffoff
+       (4.0 dB), fault_layout_drain fails lvs.
    * - DR20
      - high
      - Each res_high_po device carries its own head resistance, so splitting R_S into units
        would lower A_s by about 20% with nothing to flag it.
      - Every resistor written as the units drawn; R_S one unit a side.
      - summing_gain, ff_pole, ffoff and psr with the netlists as drawn, then extracted.
-     - Lands with the drawn core.
+     - Written as drawn under the extracted device names. Extracted: summing_gain 3.19 to
+       3.71, ff_pole 5.79 MHz, ffoff 15.6 dB, PSR at 1 MHz -55.1 dB at worst.
    * - DR21
      - high
      - Extracted netlists keep every finger and capacitor tile, which can take CI past 30
        minutes.
      - Time one extracted function and psr run first; large MOS capacitors.
      - The time of the whole .ci/run on a clean clone.
-     - Schematic only so far: the whole .ci/run took 2 min 27 s on a clean clone of commit
-       6246c6e on 8 cores, of which the sign-off run took about 2 minutes. The extracted timing
-       lands with the drawn core.
+     - The whole .ci/run on a clean clone of 31c33ee, all rows on the extracted core: 6 min
+       49 s on 8 cores. One extracted function run takes about 2 minutes.
 
 Checks that found nothing
 -------------------------

@@ -32,47 +32,57 @@ The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb
 
 ## Results
 
-All figures come from one run of `signoff run signoff/atril.toml` on the schematic netlists of commit 57575c9 (junction areas and estimated wire loads included, no layout yet), at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row. No figure comes from an extracted layout yet.
+All figures come from one run of `signoff run signoff/atril.toml` on commit 31c33ee, with atril_ea, atril_ff and atril_bias drawn (`make gds`) and extracted by Magic with wiring capacitance. The pass device and the test buffer are not drawn and run from their schematics, so signoff labels the whole-regulator rows "met on the schematic" although the three drawn blocks in them are extracted. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -70.1 dB | -57.3 dB (ff_hot, 20 mA, 1.75 V) | met |
-| PSR at 10 kHz, same conditions | at most -50 dB | -66.7 dB | -57.0 dB (ff_hot, 1 mA, 1.75 V) | met |
-| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -67.0 dB | -67.0 dB | met |
-| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 26.4 dB | 26.4 dB | met |
-| Output noise, 10 Hz to 100 kHz, 10 mA | at most 60 uVrms | 39.4 uVrms | 44.1 uVrms (ff_hot) | met |
-| Regulation, 1.65 V and 20 mA against no load at 1.8 V | at most 1% | 0.69% | 0.94% (ff_hot) | met |
+| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -62.8 dB | -55.1 dB (ff_hot, 20 mA, 1.75 V) | met |
+| PSR at 10 kHz, same conditions | at most -50 dB | -66.5 dB | -57.1 dB (ff_hot, 1 mA, 1.75 V) | met |
+| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -63.6 dB | -63.6 dB | met |
+| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 15.6 dB | 15.6 dB | met |
+| Output noise, 10 Hz to 100 kHz, 10 mA | at most 60 uVrms | 39.1 uVrms | 43.7 uVrms (ff_hot) | met |
+| Regulation, 1.65 V and 20 mA against no load at 1.8 V | at most 1% | 0.67% | 0.91% (ff_hot) | met |
 | No-load output at 1.65 and 1.95 V | at most 1% | 0.002% | 0.045% (ff_hot) | met |
-| Excursion, 1 to 20 mA step in 100 ns | at most 30 mV | 4.6 mV | 5.7 mV (ff_hot) | met |
-| Quiescent current, no load, test buffer off | at most 300 uA | 265 uA | | met |
-| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -80.4 dB | | met |
-| Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.08% | 0.73% (ff_hot) | met |
-| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 70.5 deg | 69.9 deg (ss_cold) | met |
-| Summing amplifier pole, 20 mA | at least 5 MHz | 6.15 MHz | 5.69 MHz (ss_cold) | met |
-| Test buffer phase margin | at least 45 deg | 73.7 deg | 67.4 deg (ff_hot) | met |
-| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.4 uA | 7.15 uA (ss_cold) | met |
-| Stretch: PSR at 1 MHz | at most -50 dB | -70.1 dB | -57.3 dB | met |
-| Stretch: output noise | at most 35 uVrms | 39.4 uVrms | 44.1 uVrms | missed |
+| Excursion, 1 to 20 mA step in 100 ns | at most 30 mV | 4.4 mV | 5.5 mV (ff_hot) | met |
+| Quiescent current, no load, test buffer off | at most 300 uA | 270 uA | | met |
+| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -71.5 dB | | met |
+| Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.13% | 0.76% (ff_hot) | met |
+| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 67.1 deg | 66.5 deg (ss_cold) | met |
+| Summing amplifier pole, 20 mA | at least 5 MHz | 6.28 MHz | 5.79 MHz (ss_cold) | met |
+| Test buffer phase margin (schematic) | at least 45 deg | 73.7 deg | 67.4 deg (ff_hot) | met |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.6 uA | 7.31 uA (ss_cold) | met |
+| Stretch: PSR at 1 MHz | at most -50 dB | -62.8 dB | -55.1 dB | met |
+| Stretch: output noise | at most 35 uVrms | 39.1 uVrms | 43.7 uVrms | missed |
 | Model agreement, register bench and reset, register flow | | | | not built |
 
-Regulation has 6% of margin at ff_hot, and over ten mismatch samples there it reads 0.89% to 1.10%. The regulation row holds at the three corners without mismatch, as the specification states it, but this margin is thin. What was tried to widen it is recorded under "Regulation margin" in the design failures.
+Each drawn block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml), in which the three drawn blocks pass DRC in KLayout and Magic with no error and match in LVS, and the block's row holds on the extraction. The same run gives:
 
-The configuration also holds the project's own rows. Every one is met in the same run except the error amplifier's supply ripple at 1.65 V, which is on the pending list:
+| Block | Row | Worst | Area | Extracted wiring |
+|---|---|---|---|---|
+| atril_ea | loop phase margin | 66.5 deg (ss_cold, 20 mA) | 2,767 um2 | 264 fF |
+| atril_ff | summing amplifier pole | 5.79 MHz (ss_cold) | 3,294 um2 | 222 fF |
+| atril_bias | bias current after a supply ramp | 7.31 uA (ss_cold, 1 us) | 37,170 um2 | 2,755 fF |
+
+Regulation has 9% of margin at ff_hot, which is still thin. What was tried to widen it is recorded under "Regulation margin" in the design failures.
+
+The configuration also holds the project's own rows. Every one is met in the same run except the error amplifier's supply ripple, which is on the pending list:
 
 | Own row | Limit | Worst |
 |---|---|---|
-| Error amplifier gain, every corner | 15 to 19 | 16.97 to 17.19 |
-| Error amplifier output pole | at least 3 MHz | 8.77 MHz (ss_cold) |
-| Supply ripple at err at 1 MHz, 1.65 to 1.95 V, 1 to 20 mA | at most 0.2% | 0.29% (ss_cold, 20 mA, 1.65 V), missed; 0.17% from 1.75 V up |
-| vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.21% |
-| Summing gain, swing and M1 headroom | 3 to 4.5; 1.2; 0 V | 3.13; 1.32; 0.168 V (ss_cold) |
-| Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 20.4 dB |
-| Bias start-up over 10 mismatch samples, ss_cold, both ramps | at least 5 uA | 5.88 uA |
-| No-load output at 1.8 V against 1.4 V over 10 mismatch samples, tt | within 2% | 1.11% |
-| 1 MHz ripple of the whole regulator from a supply ramp, every corner | at most -40 dB | -63.1 dB (ff_hot) |
+| Error amplifier gain, every corner | 15 to 19 | 17.04 to 17.35 |
+| Error amplifier output pole | at least 3 MHz | 6.41 MHz (ss_cold) |
+| Supply ripple at err at 1 MHz, 1.65 to 1.95 V, 1 to 20 mA | at most 0.2% | 0.36% to 0.73% (0.73% at ss_cold, 20 mA, 1.65 V), missed |
+| vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.31% |
+| Summing gain and swing | 3 to 4.5; 1.2 | 3.19; 1.32 (ss_cold) |
+| Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 14.3 dB |
+| Bias start-up over 10 mismatch samples, ss_cold, both ramps | at least 5 uA | 6.65 uA |
+| No-load output at 1.8 V against 1.4 V over 10 mismatch samples, tt | within 2% | 0.78% |
+| 1 MHz ripple of the whole regulator from a supply ramp, every corner | at most -40 dB | -59.9 dB (ff_hot) |
 | res_high_po noise against 4kTR | 0.9 to 1.1 | 1.00 |
 
-The crossings of process, temperature, supply and resistors that the three corners do not reach are recorded in the crossings note under doc. They run outside CI with `make crossings`.
+The summing device's saturation margin is a device figure, so it is measured in the review run on the schematic (`make review`, bench ffdev) and is no longer a row of the sign-off run.
+
+The crossings of process, temperature, supply and resistors that the three corners do not reach are recorded in the crossings note under doc. They were run on the schematic netlists, outside CI, with `make crossings`.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
@@ -80,24 +90,26 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ```
 make          # the whole regulator's benches at the typical corner, with their results
-make test     # sizing sweeps, the project's tests, sign-off of every configuration, the pending list
+make test     # the drawn core, sizing sweeps, the project's tests, sign-off of every configuration, the pending list
 ```
 
-`make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make figures` redraws the gm/ID plot in doc/figures.
+`make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make gds` writes the drawn core to build/gds, and `make figures` redraws the gm/ID plot and the picture of the drawn core in doc/figures.
 
 The project needs:
 - ngspice (45 was used) and the SKY130 kit under `$PDK_ROOT` (sky130A);
 - `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line that reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list;
-- Python 3 with numpy, matplotlib and pytest, which the Makefile installs from PyPI into build/venv.
+- Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC;
+- Python 3 with numpy, matplotlib, pytest and gdstk, which the Makefile installs from PyPI into build/venv.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | The hand-written SPICE cells and the top level |
+| ip/ | The hand-written SPICE cells, the top level and its wire estimates |
+| layout/ | The gdstk script that draws atril_ea, atril_ff and atril_bias |
 | benches/ | ngspice testbenches, one per bench of the configuration |
-| signoff/ | The sign-off configuration, the locked limits files and the pending list |
+| signoff/ | The sign-off configurations, the locked limits files and the pending list |
 | crossings/ | The configuration of the crossings, which CI never runs |
 | scripts/ | gm/ID sweeps that size the pass device, the design review runs |
-| tests/ | Tests of the Python measurement code, and their inputs in tests/cases |
+| tests/ | Tests of the Python measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | Design review, design failures, crossings, figures |
