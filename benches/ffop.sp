@@ -36,13 +36,9 @@ op
 let drop1 = v(xdut.xff.s1) - v(xdut.xff.tail)
 let drop2 = v(xdut.xff.s2) - v(xdut.xff.tail)
 let swing_ratio = (drop1 + drop2) / drop1
-let m1_vds = v(xdut.gate) - v(xdut.xff.s1)
-let m1_vgd = v(xdut.err) - v(xdut.gate)
 echo "vout_v = $&v(vout)"
 echo "gate_v = $&v(xdut.gate)"
 echo "err_v = $&v(xdut.err)"
 echo "swing_ratio = $&swing_ratio"
-echo "m1_vds_v = $&m1_vds"
-echo "m1_vgd_v = $&m1_vgd"
 .endc
 .end

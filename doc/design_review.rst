@@ -34,8 +34,9 @@ Findings
        ff_hot.
      - M2 drains straight into vin. Multiplier and pair run in moderate inversion. The tail is
        sized at ss_cold for 1.2 V_sg,max.
-     - Review runs ``ffop`` at ss_cold 1.65 V 20 mA, ff_hot 1.75 V 1 and 20 mA, ff_hot 1.95 V no
-       load [dr1_*]. Own rows summing_swing and summing_headroom at every corner. Sign-off rows
+     - Review runs ``ffdev`` (``ffop`` until DR16) at ss_cold 1.65 V 20 mA, ff_hot 1.75 V 1 and
+       20 mA, ff_hot 1.95 V no load [dr1_*]. Own row summing_swing at every corner; M1's
+       headroom in the review and crossings runs, on the schematic. Sign-off rows
        regulation, load_step, psr at ss_cold.
      - At ss_cold, 1.65 V, 20 mA: I_tail R_L is 1.32 times V_sg, gate at 0.50 V, M1 0.17 V above
        saturation, tail 0.11 V above. At ff_hot, 1.95 V, no load the tail sits 10 mV inside

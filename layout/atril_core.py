@@ -192,7 +192,7 @@ def res(c, x0, y0, w, l):
     for ya in (y0, y1 - 2.16):
         rect(c, LI, x0, ya, x0 + w, ya + 2.16)
         cuts(c, MCON, x0, ya + 0.09, x0 + w, ya + 2.07, 0.17, 0.19)
-        rect(c, MET1, x0 + 0.05 if w < 0.5 else x0 + 0.05, ya + 0.03, x0 + w - 0.05, ya + 2.135)
+        rect(c, MET1, x0 + 0.05, ya + 0.03, x0 + w - 0.05, ya + 2.135)
         heads.append((snap(x0 + w / 2), snap(ya + 1.08)))
     return heads
 
