@@ -1,0 +1,88 @@
+// Serial test register of the Atril regulator, in the vin domain.
+`timescale 1ns / 1ps
+
+module atril_treg (
+    input  logic       sclk,
+    input  logic       sdi,
+    input  logic       sle,
+    input  logic       rst_n,
+    output logic       sdo,
+    output logic       ff_off,
+    output logic       pass_off,
+    output logic       atb_en,
+    output logic [1:0] atb_sel
+);
+
+  localparam logic [3:0] KEY = 4'b1010;
+
+  localparam logic [1:0] MODE_NORMAL = 2'b00;
+  localparam logic [1:0] MODE_FF_OFF = 2'b01;
+  localparam logic [1:0] MODE_PASS_OFF = 2'b10;
+  localparam logic [1:0] MODE_PROBE = 2'b11;
+
+  // SHIFT SIDE, CLOCKED BY SCLK
+  logic [7:0] shift;
+  logic [7:0] echo;
+  logic [3:0] count;       // sclk edges since the last sle, held at 9
+  logic       seen_toggle;
+
+  // LOAD SIDE, CLOCKED BY SLE
+  logic       load_toggle;
+
+  // Each sle flips load_toggle. The first sclk edge after it finds the toggles apart and starts a
+  // new frame, so the shift side clears after every sle without an asynchronous path from sle.
+  logic new_frame;
+  assign new_frame = (seen_toggle != load_toggle);
+
+  // current state as a frame, read back on sdo during the next frame
+  logic [1:0] mode_now;
+  always_comb begin
+    if (ff_off) mode_now = MODE_FF_OFF;
+    else if (pass_off) mode_now = MODE_PASS_OFF;
+    else if (atb_en) mode_now = MODE_PROBE;
+    else mode_now = MODE_NORMAL;
+  end
+
+  always_ff @(posedge sclk or negedge rst_n) begin
+    if (!rst_n) begin
+      shift <= '0;
+      echo <= '0;
+      count <= '0;
+      seen_toggle <= 1'b0;
+    end else if (new_frame || count == 4'd0) begin
+      shift <= {7'b0, sdi};
+      echo <= {KEY, mode_now, atb_sel};
+      count <= 4'd1;
+      seen_toggle <= load_toggle;
+    end else begin
+      shift <= {shift[6:0], sdi};
+      echo <= {echo[6:0], 1'b0};
+      if (count != 4'd9) count <= count + 4'd1;
+    end
+  end
+
+  assign sdo = echo[7];
+
+  // FRAME CHECK
+  logic take;
+  assign take = !new_frame && count == 4'd8 && shift[7:4] == KEY;
+
+  always_ff @(posedge sle or negedge rst_n) begin
+    if (!rst_n) begin
+      load_toggle <= 1'b0;
+      ff_off <= 1'b0;
+      pass_off <= 1'b0;
+      atb_en <= 1'b0;
+      atb_sel <= 2'b00;
+    end else begin
+      load_toggle <= !load_toggle;
+      if (take) begin
+        ff_off <= shift[3:2] == MODE_FF_OFF;
+        pass_off <= shift[3:2] == MODE_PASS_OFF;
+        atb_en <= shift[3:2] == MODE_PROBE;
+        atb_sel <= shift[3:2] == MODE_PROBE ? shift[1:0] : 2'b00;
+      end
+    end
+  end
+
+endmodule
