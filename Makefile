@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_BASE ?= python3
 
-.PHONY: all typical test gds pytest signoff pending gmid figures review crossings clean
+.PHONY: all typical test gds pytest signoff pending gmid figures review crossings ripple noise-parts clean
 
 # TYPICAL CORNER
 all: typical
@@ -65,6 +65,27 @@ crossings:
 	@mkdir -p build
 	$(SIGNOFF) run crossings/atril_crossings.toml -v > build/crossings.txt; \
 	  status=$$?; cat build/crossings.txt; exit $$status
+
+# Ten milliseconds of buck ripple and a load step through the model at each corner, from a fresh
+# model run at 1.8 V; the figures are recorded in the datasheet.
+ripple: $(VENV)/.installed gds
+	@rm -rf build/ripple
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at vdd=1.8 --out build/ripple/$$corner \
+	    | grep -E "^model " || exit 1; \
+	done
+	@$(PYTHON) model/ripple.py build/ripple --figure doc/figures/ripple.png > build/ripple/summary.txt; \
+	  status=$$?; cat build/ripple/summary.txt; exit $$status
+
+# Output noise at 10 mA by contributor, on the schematic (extraction renames the devices)
+noise-parts:
+	@rm -rf build/noiseparts
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) noiseparts --corner $$corner --schematic --out build/noiseparts/$$corner \
+	    | grep -E "^noiseparts " || exit 1; \
+	done
+	@$(PYTHON_BASE) scripts/noise_parts.py build/noiseparts/*/spec/noiseparts/*/noise_parts.txt \
+	  > build/noiseparts/summary.txt; status=$$?; cat build/noiseparts/summary.txt; exit $$status
 
 clean:
 	rm -rf build

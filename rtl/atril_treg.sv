@@ -29,8 +29,9 @@ module atril_treg (
   // LOAD SIDE, CLOCKED BY SLE
   logic       load_toggle;
 
-  // Each sle flips load_toggle. The first sclk edge after it finds the toggles apart and starts a
-  // new frame, so the shift side clears after every sle without an asynchronous path from sle.
+  // Each sle sets load_toggle apart from seen_toggle, and the first sclk edge after it starts a new
+  // frame, so the shift side clears after every sle without an asynchronous path from sle. A plain
+  // flip would bring the toggles back together after two sle pulses without a clock between them.
   logic new_frame;
   assign new_frame = (seen_toggle != load_toggle);
 
@@ -75,7 +76,7 @@ module atril_treg (
       atb_en <= 1'b0;
       atb_sel <= 2'b00;
     end else begin
-      load_toggle <= !load_toggle;
+      load_toggle <= !seen_toggle;
       if (take) begin
         ff_off <= shift[3:2] == MODE_FF_OFF;
         pass_off <= shift[3:2] == MODE_PASS_OFF;

@@ -1,0 +1,158 @@
+import dataclasses
+
+import numpy as np
+
+NODES = ["out", "fb", "err", "gate", "vcm", "vbn", "vbp", "vcasn", "vcasp"]
+KEPT = ["out", "gate", "err"]
+
+
+@dataclasses.dataclass
+class Blocks:
+    """Parameters of the regulator at one operating point, each an array over f."""
+
+    f: np.ndarray
+
+    # PASS DEVICE AND DIVIDER
+    g_m: np.ndarray         # gate to out
+    g_ds: np.ndarray        # vin to out with the gate following vin
+    y_pass: np.ndarray      # what else loads out: divider, drain junction
+
+    # SUMMING AMPLIFIER, LOADED BY THE PASS GATE
+    t: np.ndarray           # gate per volt of vin through R_L and M1
+    k: np.ndarray           # gate per volt of vin through the feed-forward divider
+    k_ref: np.ndarray       # gate per volt of vin through vcm's and vbn's ripple
+    a_s: np.ndarray         # gate per volt of err
+
+    # ERROR AMPLIFIER, WITH ITS LOAD
+    e: np.ndarray           # err per volt of vin, out and gate still
+    a_ea_beta: np.ndarray   # err per volt of out, through the divider (A_EA beta)
+    c_gate: np.ndarray      # err per volt of gate, through M1's gate-drain and the wire
+
+    # OUTPUT NETWORK
+    c_out: float
+    esr: float
+    g_load: float = 0.0
+
+
+# OUTPUT NETWORK
+def load_admittance(blocks):
+    s = 2j * np.pi * blocks.f
+    return 1 / (blocks.esr + 1 / (s * blocks.c_out)) + blocks.g_load
+
+
+# SUPPLY REJECTION
+# v_out (Y_L + Y_pass + g_ds) = g_m (v_in - v_g) + g_ds (v_in - v_out)
+# v_g = (t + k + k_ref) v_in - A_s v_err
+# v_err = e v_in - A_EA beta v_out - c v_g
+def gate_following(blocks):
+    """Gate per volt of vin with out still: the open loop's cancelling term."""
+    return (blocks.t + blocks.k + blocks.k_ref - blocks.a_s * blocks.e) / (1 - blocks.a_s * blocks.c_gate)
+
+
+def residue(blocks):
+    """Input ripple left across the pass device, per volt of vin, as a share of g_m."""
+    return 1 + blocks.g_ds / blocks.g_m - gate_following(blocks)
+
+
+def loop_gain(blocks):
+    return blocks.g_m * blocks.a_s * blocks.a_ea_beta / (1 - blocks.a_s * blocks.c_gate)
+
+
+def psr(blocks):
+    """v_out / v_in."""
+    return blocks.g_m * residue(blocks) / (
+        load_admittance(blocks) + blocks.y_pass + blocks.g_ds + loop_gain(blocks))
+
+
+def output_impedance(blocks):
+    return 1 / (load_admittance(blocks) + blocks.y_pass + blocks.g_ds + loop_gain(blocks))
+
+
+# NODE EQUATIONS FROM THE BLOCK BENCHES
+def node_equations(currents, y_load):
+    """KCL at every node between blocks, per volt of vin.
+
+    currents[(node, source)] is the current that the blocks drive into node per volt on source,
+    summed over the blocks, as measured with every port held.
+    """
+    size = len(NODES)
+    f_count = len(y_load)
+    matrix = np.zeros((f_count, size, size), dtype=complex)
+    rhs = np.zeros((f_count, size), dtype=complex)
+    for (node, source), value in currents.items():
+        if node not in NODES:
+            continue
+        if source == "vin":
+            rhs[:, NODES.index(node)] -= value
+        elif source in NODES:
+            matrix[:, NODES.index(node), NODES.index(source)] += value
+        else:
+            raise KeyError(f"unknown source {source}")
+    out = NODES.index("out")
+    matrix[:, out, out] -= y_load
+    return matrix, rhs
+
+
+def solve(matrix, rhs):
+    return np.linalg.solve(matrix, rhs[..., None])[..., 0]
+
+
+def reduce(matrix, rhs, keep):
+    """Eliminate every node but keep (Schur complement): the kept nodes' equations."""
+    kept = [NODES.index(name) for name in keep]
+    other = [i for i in range(len(NODES)) if i not in kept]
+    a = matrix[:, kept][:, :, kept]
+    b = matrix[:, kept][:, :, other]
+    c = matrix[:, other][:, :, kept]
+    d = matrix[:, other][:, :, other]
+    d_inverse_c = np.linalg.solve(d, c)
+    d_inverse_r = np.linalg.solve(d, rhs[:, other][..., None])[..., 0]
+    return a - b @ d_inverse_c, rhs[:, kept] - (b @ d_inverse_r[..., None])[..., 0]
+
+
+def parameters(f, currents, direct, c_out, esr, g_load=0.0):
+    """The equation's parameters from the node equations.
+
+    direct holds the gate's drive from vin alone, split into the part through the divider
+    (k_drive) and the rest (t_drive), on the right-hand side of the gate's equation.
+    """
+    shell = Blocks(f=f, g_m=0, g_ds=0, y_pass=0, t=0, k=0, k_ref=0, a_s=0, e=0, a_ea_beta=0,
+                   c_gate=0, c_out=c_out, esr=esr, g_load=g_load)
+    y_load = load_admittance(shell)
+    matrix, rhs = node_equations(currents, y_load)
+    reduced, drive = reduce(matrix, rhs, KEPT)
+    out, gate, err = 0, 1, 2
+
+    g_m = -reduced[:, out, gate]
+    g_ds = -drive[:, out] - g_m
+    y_pass = -reduced[:, out, out] - y_load - g_ds
+
+    y_gate = reduced[:, gate, gate]
+    a_s = reduced[:, gate, err] / y_gate
+    t = direct["t_drive"] / y_gate
+    k = direct["k_drive"] / y_gate
+    k_ref = drive[:, gate] / y_gate - t - k
+
+    y_err = reduced[:, err, err]
+    e = drive[:, err] / y_err
+    a_ea_beta = reduced[:, err, out] / y_err
+    c_gate = reduced[:, err, gate] / y_err
+
+    return Blocks(f=f, g_m=g_m, g_ds=g_ds, y_pass=y_pass, t=t, k=k, k_ref=k_ref, a_s=a_s, e=e,
+                  a_ea_beta=a_ea_beta, c_gate=c_gate, c_out=c_out, esr=esr, g_load=g_load)
+
+
+# READING A RESPONSE
+def at_frequency(f, values, f0):
+    """Value of a sampled response at f0, interpolated in log f on magnitude and phase."""
+    f = np.asarray(f)
+    if not (f[0] <= f0 <= f[-1]):
+        raise ValueError(f"{f0:g} Hz is outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    x = np.log(f)
+    magnitude = np.interp(np.log(f0), x, np.log(np.abs(values)))
+    phase = np.interp(np.log(f0), x, np.unwrap(np.angle(values)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))

@@ -1,0 +1,281 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import atril  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = Path(__file__).resolve().parent / "decks"
+SWEEP = "dec 20 10 100meg"
+F_RIPPLE = 1e6
+C_OUT = 1e-6
+ILOAD = 0.02
+ESR = 0.01
+
+REGULATOR_NODES = ["v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.err)", "v(xdut.vcm)", "v(xdut.fb)",
+                   "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vcasn)", "v(xdut.vcasp)", "v(xdut.xff.b)"]
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# READING NGSPICE OUTPUT
+def read_print(path, names):
+    """Values of `print a b > file`, one "name = value" line each; every name must be there."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(rf"\s*(\S+)\s*=\s*({NUMBER})\s*", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
+def read_wrdata(path, names):
+    """Complex columns of `wrdata` (single scale, with names): frequency, then re and im pairs."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if header[:1] != ["frequency"] or len(header) != 1 + 2 * len(names):
+        raise BenchError(f"{path.name} has an unexpected header: {lines[0].strip()}")
+    for i, name in enumerate(names):
+        if header[1 + 2 * i].lower() != name.lower() or header[2 + 2 * i].lower() != name.lower():
+            raise BenchError(f"{path.name} has {header[1 + 2 * i]} where {name} was expected")
+    rows = []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header) or not all(re.fullmatch(NUMBER, x) for x in fields):
+            raise BenchError(f"{path.name} has a garbled line: {line.strip()}")
+        rows.append([float(x) for x in fields])
+    if len(rows) < 2:
+        raise BenchError(f"{path.name} has no sweep")
+    data = np.array(rows)
+    columns = {"f": data[:, 0]}
+    for i, name in enumerate(names):
+        columns[name] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
+    return columns
+
+
+# RUNNING A DECK
+def run_deck(name, folder, values, header, netlist):
+    text = (DECKS / f"{name}.sp").read_text()
+    replacements = {"HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT), "SWEEP": SWEEP}
+    replacements.update({key: format_value(value) for key, value in values.items()})
+    for key, value in replacements.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{name}.sp: no value for {', '.join(sorted(set(left)))}")
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    # the kit's models bin on fingers only in ngspice's HSPICE mode
+    (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=12\n")
+    (work / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
+                            text=True, timeout=1800)
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*(Error|error:|.*simulation\(s\) aborted)", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}.sp failed (exit {result.returncode}): "
+                         + "; ".join(errors[:3]) + f", see {work / 'run.log'}")
+    return work
+
+
+def format_value(value):
+    return repr(value) if isinstance(value, float) else str(value)
+
+
+def at_ripple(column, f):
+    return atril.at_frequency(f, column, F_RIPPLE)
+
+
+# THE BLOCK BENCHES
+# Each block runs alone with every port held at the regulator's operating point, one port at a
+# time carrying the AC source. A source's current is what the block drives into that node.
+SOURCES = {"vvin": "vin", "vout": "out", "vfb": "fb", "verr": "err", "vgate": "gate",
+           "vvcm": "vcm", "vvbn": "vbn", "vvbp": "vbp", "vvcasn": "vcasn", "vvcasp": "vcasp"}
+BLOCK_PORTS = {
+    "ea": ["vvin", "vfb", "verr", "vvbn", "vvbp", "vvcasn", "vvcasp"],
+    "pass": ["vvin", "vgate", "vout", "vfb"],
+    "ff": ["vvin", "verr", "vgate", "vvcm", "vvbn", "vfb"],
+    "bias": ["vvin", "vvcm", "vvbn", "vvbp", "vvcasn", "vvcasp"],
+}
+BLOCK_COLUMNS = {
+    "ea": ["i(vfb)", "i(verr)", "i(vvbn)", "i(vvbp)", "i(vvcasn)", "i(vvcasp)"],
+    "pass": ["i(vout)", "i(vfb)", "i(vgate)"],
+    "ff": ["i(vfb)", "i(verr)", "i(vgate)", "i(vvcm)", "i(vvbn)", "v(xff.b)"],
+    "bias": ["i(vvcm)", "i(vvbn)", "i(vvbp)", "i(vvcasn)", "i(vvcasp)"],
+}
+
+
+def run_blocks(folder, header, netlist, ports):
+    for block in BLOCK_PORTS:
+        run_deck(block, folder, ports, header, netlist)
+    return read_blocks(folder)
+
+
+def read_blocks(folder):
+    """Port currents of every block: tables[block][(node, source)], and the summing node b."""
+    tables = {}
+    f = None
+    for block, sources in BLOCK_PORTS.items():
+        table = {}
+        for source in sources:
+            columns = read_wrdata(folder / block / f"{block}_{source}", BLOCK_COLUMNS[block])
+            if f is None:
+                f = columns["f"]
+            elif len(columns["f"]) != len(f) or not np.allclose(columns["f"], f, rtol=1e-9):
+                raise BenchError(f"{block}_{source}: the sweep differs from the other benches'")
+            for name, values in columns.items():
+                if name == "f":
+                    continue
+                node = "b" if name == "v(xff.b)" else SOURCES[name[2:-1]]
+                table[(node, SOURCES[source])] = values
+        tables[block] = table
+    return f, tables
+
+
+def summed(tables):
+    currents = {}
+    for table in tables.values():
+        for key, value in table.items():
+            if key[0] != "b":
+                currents[key] = currents.get(key, 0) + value
+    return currents
+
+
+def gate_drive(tables):
+    """Drive of the gate from vin, split at the feed-forward divider.
+
+    The pair's current into the gate per volt of b is its current per volt of vcm over b's
+    share of vcm; the divider's part is that times alpha.
+    """
+    ff = tables["ff"]
+    per_volt_of_b = ff[("gate", "vcm")] / ff[("b", "vcm")]
+    through_divider = per_volt_of_b * ff[("b", "vin")]
+    total = sum(table.get(("gate", "vin"), 0) for table in tables.values())
+    return {"t_drive": -(total - through_divider), "k_drive": -through_divider}
+
+
+def feedforward_off(tables):
+    """The summing amplifier with R_F1 opened: b sits at vcm and the divider draws nothing."""
+    ff = dict(tables["ff"])
+    per_volt_of_b = ff[("gate", "vcm")] / ff[("b", "vcm")]
+    ff[("gate", "vin")] = ff[("gate", "vin")] - per_volt_of_b * ff[("b", "vin")]
+    ff[("gate", "vcm")] = per_volt_of_b
+    ff[("vcm", "vin")] = np.zeros_like(ff[("vcm", "vin")])
+    ff[("b", "vin")] = np.zeros_like(ff[("b", "vin")])
+    ff[("b", "vcm")] = np.ones_like(ff[("b", "vcm")])
+    return {**tables, "ff": ff}
+
+
+def characterise(folder, header, netlist):
+    """Runs the regulator and each block at its operating point."""
+    work = run_deck("regulator", folder, {"ILOAD": ILOAD, "ESR": ESR, "FFOFF": 0}, header, netlist)
+    op_names = ["v(vin)", "v(vref)", "v(vout)", "v(xdut.fb)", "v(xdut.err)", "v(xdut.gate)",
+                "v(xdut.vcm)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vcasn)", "v(xdut.vcasp)"]
+    op = read_print(work / "op.txt", op_names)
+    regulator = read_wrdata(work / "ac.txt", REGULATOR_NODES)
+    ports = {"V_VIN": op["v(vin)"], "V_OUT": op["v(vout)"], "V_FB": op["v(xdut.fb)"],
+             "V_ERR": op["v(xdut.err)"], "V_GATE": op["v(xdut.gate)"], "V_VCM": op["v(xdut.vcm)"],
+             "V_VBN": op["v(xdut.vbn)"], "V_VBP": op["v(xdut.vbp)"],
+             "V_VCASN": op["v(xdut.vcasn)"], "V_VCASP": op["v(xdut.vcasp)"]}
+    f, tables = run_blocks(folder, header, netlist, ports)
+    if len(regulator["f"]) != len(f) or not np.allclose(regulator["f"], f, rtol=1e-9):
+        raise BenchError("the regulator's sweep differs from the block benches'")
+    return f, tables, op, regulator
+
+
+def model_blocks(f, tables, feedforward=True):
+    if not feedforward:
+        tables = feedforward_off(tables)
+    return atril.parameters(f, summed(tables), gate_drive(tables), C_OUT, ESR)
+
+
+# PARAMETER REPORT
+def pole(f, response):
+    """Frequency where a response falls 3 dB below its value at the sweep's start."""
+    magnitude = np.abs(response)
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise BenchError("a response has no pole inside the sweep")
+    return f[below[0]]
+
+
+def describe(f, tables, blocks):
+    one = {name: at_ripple(getattr(blocks, name), f)
+           for name in ["g_m", "g_ds", "t", "k", "k_ref", "a_s", "e", "a_ea_beta", "c_gate"]}
+    ff = tables["ff"]
+    passing = tables["pass"]
+    beta = -passing[("fb", "out")] / passing[("fb", "fb")]
+    gate_capacitance = -at_ripple(passing[("gate", "gate")], f).imag / (2 * np.pi * F_RIPPLE)
+    alpha = at_ripple(ff[("b", "vin")], f)
+    lines = [
+        f"pass device: g_m {abs(one['g_m']) * 1e3:.2f} mS, g_ds {abs(one['g_ds']) * 1e3:.3f} mS, "
+        f"g_ds/g_m {abs(one['g_ds'] / one['g_m']):.4f}, gate {gate_capacitance * 1e12:.3f} pF "
+        f"(all at 1 MHz), beta {abs(beta[0]):.4f}",
+        f"summing amplifier: A_s {abs(blocks.a_s[0]):.3f}, pole "
+        f"{pole(f, blocks.a_s) / 1e6:.2f} MHz, alpha {abs(alpha):.4f}, at 1 MHz t "
+        f"{one['t'].real:.4f}{one['t'].imag:+.4f}j, k {one['k'].real:.4f}{one['k'].imag:+.4f}j",
+        f"error amplifier: A_EA {abs(blocks.a_ea_beta[0] / beta[0]):.2f}, pole "
+        f"{pole(f, blocks.a_ea_beta) / 1e6:.2f} MHz, e at 1 MHz {abs(one['e']) * 100:.3f}% "
+        f"of vin, err per volt of gate {abs(one['c_gate']) * 100:.3f}%",
+        f"references: vcm and vbn move the gate by {abs(one['k_ref']) * 100:.3f}% of vin at 1 MHz",
+        f"residue at 1 MHz {abs(at_ripple(atril.residue(blocks), f)):.4f} of g_m",
+    ]
+    return lines
+
+
+# COMMAND BENCH
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        f, tables, op, regulator = characterise(folder, header, netlist)
+        on = model_blocks(f, tables, True)
+        off = model_blocks(f, tables, False)
+    except (BenchError, subprocess.TimeoutExpired, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    transistors = at_ripple(regulator["v(vout)"] / regulator["v(vin)"], f)
+    model_on = at_ripple(atril.psr(on), f)
+    model_off = at_ripple(atril.psr(off), f)
+
+    print(f"Figures named model.* below come from the behavioural model, at {vdd:g} V input, "
+          f"{ILOAD * 1e3:g} mA and {ESR * 1e3:g} mohm ESR, with its parameters from the block "
+          "benches of this run; transistor_psr_1mhz_db is the whole regulator's .ac in the same run.")
+    for line in describe(f, tables, on):
+        print("  " + line)
+    print(f"psr_1mhz_db = {atril.db(model_on):.3f}")
+    print(f"transistor_psr_1mhz_db = {atril.db(transistors):.3f}")
+    print(f"psr_err_db = {abs(atril.db(model_on) - atril.db(transistors)):.3f}")
+    print(f"ffoff_delta_db = {atril.db(model_off) - atril.db(model_on):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

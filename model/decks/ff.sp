@@ -1,0 +1,44 @@
+Atril summing amplifier alone at the regulator's operating point
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/ip/atril_wires.spice
+
+* PORTS HELD AT THE REGULATOR'S OPERATING POINT
+vvin vin 0 dc @V_VIN@ ac 0
+verr err 0 dc @V_ERR@ ac 0
+vgate gate 0 dc @V_GATE@ ac 0
+vvcm vcm 0 dc @V_VCM@ ac 0
+vvbn vbn 0 dc @V_VBN@ ac 0
+vfb fb 0 dc @V_FB@ ac 0
+
+* CONTROLS
+vctl ctl0 0 0
+rffoff ctl0 ffoff 1k
+rpassoff ctl0 passoff 1k
+rtben ctl0 atben 1k
+rsel0 ctl0 sel0 1k
+rsel1 ctl0 sel1 1k
+rrstn ctl0 rstn 1k
+
+xff vin 0 err gate vbn vcm ffoff passoff atril_ff
+
+* MUX AND THE WIRES OF ERR AND GATE
+* The mux loads fb, err, gate, vcm and vbn, so its currents count with the summing amplifier's.
+xtbuf vin 0 atb atben sel0 sel1 fb err gate vcm vbn rstn atril_tbuf
+catb atb 0 20p
+ratb atb 0 10meg
+xwires vin 0 err gate 0 0 0 0 0 atril_wires
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print i(vgate) i(verr) i(vvcm) > op.txt
+foreach port vvin verr vgate vvcm vvbn vfb
+  alter $port acmag=1
+  ac @SWEEP@
+  wrdata ff_$port i(vfb) i(verr) i(vgate) i(vvcm) i(vvbn) v(xff.b)
+  alter $port acmag=0
+end
+.endc
+.end
