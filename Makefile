@@ -8,12 +8,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_BASE ?= python3
 
-.PHONY: all typical test gds pytest signoff pending gmid figures review crossings ripple noise-parts clean
+.PHONY: all typical test gds treg pytest signoff pending gmid figures review crossings ripple noise-parts datasheet clean
 
 # TYPICAL CORNER
 all: typical
 
-typical:
+typical: treg
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -E "^(row|$$bench )" || exit 1; \
 	done
@@ -25,11 +25,18 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # FULL CHECK
-test: gds gmid pytest signoff pending
+test: gds treg gmid pytest signoff pending
 
 # DRAWN CORE
 gds: $(VENV)/.installed
 	$(PYTHON) layout/atril_core.py build/gds
+
+# TEST REGISTER, CO-SIMULATED IN THE FUNCTION BENCH
+treg: build/treg/atril_treg.vvp
+
+build/treg/atril_treg.vvp: rtl/atril_treg.sv
+	@mkdir -p build/treg
+	iverilog -g2012 -o $@ $<
 
 # The pass device in ip/atril_pass.spice must carry the size that the sweeps choose.
 gmid: $(VENV)/.installed
@@ -76,6 +83,22 @@ ripple: $(VENV)/.installed gds
 	done
 	@$(PYTHON) model/ripple.py build/ripple --figure doc/figures/ripple.png > build/ripple/summary.txt; \
 	  status=$$?; cat build/ripple/summary.txt; exit $$status
+
+# Curves of the datasheet from the extracted core at each corner; RUN names the run on every figure.
+RUN ?= commit $(shell git rev-parse --short HEAD)
+datasheet: $(VENV)/.installed gds treg
+	@rm -rf build/datasheet
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) ffoff --corner $$corner --samples 0 --at vdd=1.75 --at esr=0.01 \
+	    --out build/datasheet/ffoff/$$corner | grep -E "^ffoff " || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/datasheet/noise/$$corner \
+	    | grep -E "^noise " || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner --at esr=0.01 --out build/datasheet/step/$$corner \
+	    | grep -E "^step " || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) function --corner $$corner --out build/datasheet/function/$$corner \
+	    | grep -E "^function " || exit 1; \
+	done
+	$(PYTHON) scripts/datasheet_figures.py build/datasheet doc/figures --run "$(RUN)"
 
 # Output noise at 10 mA by contributor, on the schematic (extraction renames the devices)
 noise-parts:

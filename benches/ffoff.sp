@@ -32,17 +32,20 @@ ratb atb 0 10meg
 .control
 save vout vin xdut.err
 op
-ac dec 10 100k 10meg
+ac dec 10 10 10meg
 let psr = db(v(vout)/v(vin))
 let errr = mag(v(xdut.err)/v(vin))
 meas ac psr_on_db find psr at=1meg
 meas ac err_ratio_1mhz find errr at=1meg
+set wr_singlescale
+wrdata psr_on.txt psr
 alterparam ffoff=1
 reset
 op
-ac dec 10 100k 10meg
+ac dec 10 10 10meg
 let psr = db(v(vout)/v(vin))
 meas ac psr_off_db find psr at=1meg
+wrdata psr_off.txt psr
 let delta = psr_off_db - ac1.psr_on_db
 echo "delta_db = $&delta"
 .endc

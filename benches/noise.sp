@@ -32,6 +32,8 @@ ratb atb 0 10meg
 op
 echo "vout_v = $&v(vout)"
 noise v(vout) vsup dec 50 10 100k
+set wr_singlescale
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"

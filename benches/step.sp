@@ -33,6 +33,8 @@ ratb atb 0 10meg
 .control
 save vout
 tran 2n 100u 0 5n
+set wr_singlescale
+wrdata step.txt v(vout)
 meas tran v_before_rise avg v(vout) from=15u to=20u
 meas tran v_min_rise min v(vout) from=20u to=40u
 meas tran v_max_rise max v(vout) from=20u to=40u

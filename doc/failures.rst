@@ -207,3 +207,30 @@ doubled (vbp 0.054 to 0.102%), and the folding sources turned it into err ripple
 * Not fixed. The capacitors are back at 20 units and the balance finger at 24 um. The row stays
   on the pending list with these figures. The next attempt is to keep the wiring of vbp and vcasp
   off the substrate (a vin-tied shield under the tracks) rather than add capacitance.
+
+Test register loses a frame after two load strobes
+--------------------------------------------------
+
+The register clears its shift side after every sle by a toggle that sle sets and the next sclk
+edge copies. The first version flipped the toggle on each sle, so two sle pulses with no clock
+between them brought it back to its copy. The next frame was then counted on top of the last
+one (9 bits, rejected), and the read-back on sdo was not reloaded. The self-checking bench found
+531 failures from this in its "sle without clocks" cases.
+
+* Fix: sle sets the toggle to the inverse of the sclk side's copy, so any number of strobes
+  leaves the two apart until the next clock.
+
+Model parameters from loads fitted at one frequency
+---------------------------------------------------
+
+The first behavioural model ran each block with only its output free and loaded the bias lines
+by a capacitor to vin and one to vss, fitted at 1 MHz from the amplifiers' own benches. It read
+-53.8 dB at tt, 1.75 V and 20 mA against -62.8 dB on the transistors, and a second cut with fb's
+impedance added still missed by 6.3 dB. The error amplifier's cascode gates see sources that
+follow vin with gain, so vcasn's load carried -0.44% of the input ripple where the regulator has
++0.08%, and the amplifier's input coupled vin into fb through the divider's 8.6 kohm.
+
+* Fix: every block runs with all its ports held at the regulator's operating point, one port at a
+  time carrying the AC source, and the model writes Kirchhoff's current law at each node between
+  blocks from those currents. The equation's parameters come from eliminating the reference and
+  fb nodes, and the model agrees with the transistors within 0.01 dB.
