@@ -33,6 +33,7 @@ op
 echo "vout_v = $&v(vout)"
 noise v(vout) vsup dec 50 10 100k
 set wr_singlescale
+setplot noise1
 wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn = onoise_total * 1e6

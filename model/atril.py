@@ -68,6 +68,18 @@ def output_impedance(blocks):
     return 1 / (load_admittance(blocks) + blocks.y_pass + blocks.g_ds + loop_gain(blocks))
 
 
+# OUTPUT ERROR
+def output_shift(blocks, dv_in, dv_sg):
+    """DC move of the output when the input moves by dv_in and the pass device needs dv_sg more.
+
+    The gate follows the input by the open loop's term at DC; the loop supplies the rest of
+    dv_sg through err, so fb and the output give way by it over the forward gain.
+    """
+    following = gate_following(blocks)[0].real
+    forward = (blocks.a_s * blocks.a_ea_beta / (1 - blocks.a_s * blocks.c_gate))[0].real
+    return (dv_in * (1 - following) - dv_sg) / forward
+
+
 # NODE EQUATIONS FROM THE BLOCK BENCHES
 def node_equations(currents, y_load):
     """KCL at every node between blocks, per volt of vin.
@@ -140,6 +152,42 @@ def parameters(f, currents, direct, c_out, esr, g_load=0.0):
 
     return Blocks(f=f, g_m=g_m, g_ds=g_ds, y_pass=y_pass, t=t, k=k, k_ref=k_ref, a_s=a_s, e=e,
                   a_ea_beta=a_ea_beta, c_gate=c_gate, c_out=c_out, esr=esr, g_load=g_load)
+
+
+# NOISE
+BOLTZMANN = 1.380649e-23
+
+
+def output_noise(f, currents, sources, c_out, esr, temperature):
+    """Output noise density (V/rtHz) from the blocks' port noise currents through the closed loop.
+
+    sources[(block, p, q)] is the cross-spectrum of a block's noise currents into nodes p and q
+    (A^2/Hz, p == q for a port's own), one entry for each pair. The ESR's own noise is added.
+    """
+    shell = Blocks(f=f, g_m=0, g_ds=0, y_pass=0, t=0, k=0, k_ref=0, a_s=0, e=0, a_ea_beta=0,
+                   c_gate=0, c_out=c_out, esr=esr)
+    y_load = load_admittance(shell)
+    matrix, _ = node_equations(currents, y_load)
+    out = NODES.index("out")
+    per_ampere = np.linalg.inv(matrix)[:, out, :]
+
+    power = {}
+    for (block, first, second), spectrum in sources.items():
+        pair = per_ampere[:, NODES.index(first)] * np.conj(per_ampere[:, NODES.index(second)])
+        share = (1 if first == second else 2) * np.real(pair) * spectrum
+        power[block] = power.get(block, 0) + share
+    esr_voltage = np.sqrt(4 * BOLTZMANN * (temperature + 273.15) * esr)
+    power["output capacitor ESR"] = (np.abs(per_ampere[:, out] * y_load) * esr_voltage) ** 2
+    total = np.sqrt(np.clip(sum(power.values()), 0, None))
+    return total, {block: np.sqrt(np.clip(value, 0, None)) for block, value in power.items()}
+
+
+def rms(f, density, f_low, f_high):
+    """Root of the integrated power of a density over f_low to f_high, trapezoids in f."""
+    band = (f >= f_low * (1 - 1e-9)) & (f <= f_high * (1 + 1e-9))
+    if band.sum() < 2 or f[band][0] > f_low * 1.001 or f[band][-1] < f_high * 0.999:
+        raise ValueError(f"the sweep does not cover {f_low:g} to {f_high:g} Hz")
+    return float(np.sqrt(np.trapezoid(density[band] ** 2, f[band])))
 
 
 # READING A RESPONSE

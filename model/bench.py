@@ -12,6 +12,9 @@ import atril  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
 SWEEP = "dec 20 10 100meg"
+NOISE_SWEEP = "dec 20 10 100k"  # the same points as SWEEP up to 100 kHz
+NOISE_SENSE = 1e-3
+NOISE_BAND = (10.0, 100e3)
 F_RIPPLE = 1e6
 C_OUT = 1e-6
 ILOAD = 0.02
@@ -74,7 +77,8 @@ def read_wrdata(path, names):
 # RUNNING A DECK
 def run_deck(name, folder, values, header, netlist):
     text = (DECKS / f"{name}.sp").read_text()
-    replacements = {"HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT), "SWEEP": SWEEP}
+    replacements = {"HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT), "SWEEP": SWEEP,
+                    "NOISE_SWEEP": NOISE_SWEEP}
     replacements.update({key: format_value(value) for key, value in values.items()})
     for key, value in replacements.items():
         text = text.replace(f"@{key}@", value)
@@ -126,7 +130,8 @@ BLOCK_COLUMNS = {
 
 def run_blocks(folder, header, netlist, ports):
     for block in BLOCK_PORTS:
-        run_deck(block, folder, ports, header, netlist)
+        run_deck(block, folder, {**ports, "NOISE_RUNS": noise_runs(NOISE_PORTS[block])}, header,
+                 netlist)
     return read_blocks(folder)
 
 
@@ -149,6 +154,104 @@ def read_blocks(folder):
                 table[(node, SOURCES[source])] = values
         tables[block] = table
     return f, tables
+
+
+NOISE_PORTS = {"ea": ["fb", "err", "vbn", "vbp", "vcasn", "vcasp"], "pass": ["gate", "out", "fb"],
+               "ff": ["err", "gate", "vcm", "vbn", "fb"], "bias": ["vcm", "vbn", "vbp", "vcasn", "vcasp"]}
+
+
+def read_density(path):
+    """A noise spectrum written by wrdata: frequency and onoise_spectrum, in V/rtHz."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+        raise BenchError(f"{path.name} has an unexpected header")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, x) for x in fields):
+            raise BenchError(f"{path.name} has a garbled line: {line.strip()}")
+        rows.append([float(x) for x in fields])
+    if len(rows) < 2:
+        raise BenchError(f"{path.name} has no sweep")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def noise_runs(nodes):
+    """ngspice lines for the noise at each port and between each pair of ports."""
+    lines = [f"alter rs_{node} = {NOISE_SENSE}" for node in nodes]
+    for i, first in enumerate(nodes):
+        for second in nodes[i:]:
+            probe = f"v({first})" if first == second else f"v({first},{second})"
+            name = f"noise_{first}" if first == second else f"noise_{first}_{second}"
+            lines += [f"noise {probe} vvin {NOISE_SWEEP}", "setplot noise1",
+                      f"wrdata {name} onoise_spectrum", "destroy all"]
+    return "\n".join(lines)
+
+
+def read_noise(folder):
+    """Cross-spectra of each block's noise currents into its ports, A^2/Hz: noise[block][(p, q)].
+
+    The real part only: |i_p - i_q|^2 = S_pp + S_qq - 2 Re S_pq.
+    """
+    noise = {}
+    f = None
+    for block, nodes in NOISE_PORTS.items():
+        power = {}
+        for i, first in enumerate(nodes):
+            for second in nodes[i:]:
+                name = f"noise_{first}" if first == second else f"noise_{first}_{second}"
+                frequencies, density = read_density(folder / block / name)
+                if f is None:
+                    f = frequencies
+                elif len(frequencies) != len(f) or not np.allclose(frequencies, f, rtol=1e-9):
+                    raise BenchError(f"{block} {name}: the sweep differs")
+                power[(first, second)] = (density / NOISE_SENSE) ** 2
+        spectra = {}
+        for (first, second), value in power.items():
+            if first == second:
+                spectra[(first, first)] = value
+            else:
+                spectra[(first, second)] = (power[(first, first)] + power[(second, second)]
+                                            - value) / 2
+        noise[block] = spectra
+    return f, noise
+
+
+def read_sweep(path, name):
+    """A DC sweep written by wrdata: the swept source and one real vector."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or len(lines[0].split()) != 2 or lines[0].split()[1] != name:
+        raise BenchError(f"{path.name} has an unexpected header")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, x) for x in fields):
+            raise BenchError(f"{path.name} has a garbled line: {line.strip()}")
+        rows.append([float(x) for x in fields])
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def gate_for(path, current):
+    """Gate voltage at which the pass block drives this current into out."""
+    gate, drive = read_sweep(path, "i(vout)")
+    order = np.argsort(drive)
+    if not drive.min() <= current <= drive.max():
+        raise BenchError(f"{path.name} never reaches {current:g} A")
+    return float(np.interp(current, drive[order], gate[order]))
+
+
+def regulation(folder, blocks):
+    """The model's output change from no load at 1.8 V to 20 mA at 1.65 V, in % of 1.4 V."""
+    v_sg_low = 1.65 - gate_for(folder / "pass" / "dc_low_line", 20e-3)
+    v_sg_nominal = 1.8 - gate_for(folder / "pass" / "dc_nominal", 0.0)
+    shift = atril.output_shift(blocks, -0.15, v_sg_low - v_sg_nominal)
+    return 100 * abs(shift) / 1.4, v_sg_low - v_sg_nominal
 
 
 def summed(tables):
@@ -199,7 +302,22 @@ def characterise(folder, header, netlist):
     f, tables = run_blocks(folder, header, netlist, ports)
     if len(regulator["f"]) != len(f) or not np.allclose(regulator["f"], f, rtol=1e-9):
         raise BenchError("the regulator's sweep differs from the block benches'")
+    regulator["noise_total"] = read_print(work / "noise.txt",
+                                          ["onoise_total"])["onoise_total"]
     return f, tables, op, regulator
+
+
+def model_noise(f, tables, folder, temperature):
+    """The model's output noise density on the noise sweep, in total and by block."""
+    f_noise, noise = read_noise(folder)
+    index = np.searchsorted(f, f_noise)
+    if np.any(index >= len(f)) or not np.allclose(f[index], f_noise, rtol=1e-9):
+        raise BenchError("the noise sweep's points are not on the AC sweep")
+    currents = {key: value[index] for key, value in summed(tables).items()}
+    sources = {(block, first, second): spectrum for block, spectra in noise.items()
+               for (first, second), spectrum in spectra.items()}
+    total, parts = atril.output_noise(f_noise, currents, sources, C_OUT, ESR, temperature)
+    return f_noise, total, parts
 
 
 def model_blocks(f, tables, feedforward=True):
@@ -211,11 +329,14 @@ def model_blocks(f, tables, feedforward=True):
 # PARAMETER REPORT
 def pole(f, response):
     """Frequency where a response falls 3 dB below its value at the sweep's start."""
-    magnitude = np.abs(response)
-    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
-    if len(below) == 0:
+    level = 20 * np.log10(np.abs(response))
+    target = level[0] - 3.0103
+    below = np.nonzero(level < target)[0]
+    if len(below) == 0 or below[0] == 0:
         raise BenchError("a response has no pole inside the sweep")
-    return f[below[0]]
+    i = below[0]
+    x = np.log(f[i - 1]) + (target - level[i - 1]) / (level[i] - level[i - 1]) * np.log(f[i] / f[i - 1])
+    return float(np.exp(x))
 
 
 def describe(f, tables, blocks):
@@ -249,6 +370,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
@@ -257,6 +379,9 @@ def main():
         f, tables, op, regulator = characterise(folder, header, netlist)
         on = model_blocks(f, tables, True)
         off = model_blocks(f, tables, False)
+        f_noise, noise_total, noise_parts = model_noise(f, tables, folder, temperature)
+        noise_rms = atril.rms(f_noise, noise_total, *NOISE_BAND)
+        regulation_pct, v_sg_change = regulation(folder, on)
     except (BenchError, subprocess.TimeoutExpired, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -270,10 +395,19 @@ def main():
           "benches of this run; transistor_psr_1mhz_db is the whole regulator's .ac in the same run.")
     for line in describe(f, tables, on):
         print("  " + line)
+    parts = ", ".join(f"{block} {atril.rms(f_noise, density, *NOISE_BAND) * 1e6:.1f} uV"
+                      for block, density in noise_parts.items())
+    print(f"  output noise, 10 Hz to 100 kHz, by block: {parts}")
+    print(f"  output error: the pass device needs {v_sg_change * 1e3:.0f} mV more V_sg at 20 mA and "
+          "1.65 V than at no load and 1.8 V; the forward gain and the gate's following at this "
+          "operating point turn it into the regulation below")
     print(f"psr_1mhz_db = {atril.db(model_on):.3f}")
     print(f"transistor_psr_1mhz_db = {atril.db(transistors):.3f}")
     print(f"psr_err_db = {abs(atril.db(model_on) - atril.db(transistors)):.3f}")
     print(f"ffoff_delta_db = {atril.db(model_off) - atril.db(model_on):.3f}")
+    print(f"noise_uvrms = {noise_rms * 1e6:.2f}")
+    print(f"transistor_noise_uvrms = {regulator['noise_total'] * 1e6:.2f}")
+    print(f"regulation_pct = {regulation_pct:.3f}")
     return 0
 
 

@@ -127,7 +127,8 @@ def test_at_frequency_outside_the_sweep_fails():
 
 def test_pole_of_a_first_order_response():
     f = np.logspace(3, 8, 501)
-    assert bench.pole(f, 3 / (1 + 1j * f / 2e6)) == pytest.approx(2e6, rel=0.03)
+    assert bench.pole(f, 3 / (1 + 1j * f / 2e6)) == pytest.approx(2e6, rel=0.002)
+    assert bench.pole(f[::25], 3 / (1 + 1j * f[::25] / 2e6)) == pytest.approx(2e6, rel=0.03)
 
 
 # BENCH OUTPUT
@@ -168,3 +169,70 @@ def test_tone_of_a_known_sine():
     time = np.arange(100000) * step
     signal = 0.003 * np.sin(2 * np.pi * 1e6 * time + 0.4) + 0.5
     assert ripple.tone(signal, step, 1e6) == pytest.approx(0.003, rel=1e-6)
+
+
+# NOISE AND OUTPUT ERROR
+
+def isolated(f, extra):
+    ones = np.ones(len(f), dtype=complex)
+    currents = {(node, node): -ones for node in atril.NODES}
+    currents.update({key: value * ones for key, value in extra.items()})
+    return currents
+
+
+def test_noise_current_into_the_output():
+    # 1 pA/rtHz into out, 1 S to ground and 1 uF: 1e-12 / |1 + j 2 pi f 1e-6|
+    f = np.array([10.0, 1e5])
+    total, parts = atril.output_noise(f, isolated(f, {}), {("x", "out", "out"): 1e-24 * np.ones(2)},
+                                      1e-6, 0.0, 25.0)
+    expected = 1e-12 / np.abs(1 + 2j * np.pi * f * 1e-6)
+    assert total == pytest.approx(expected, rel=1e-9)
+    assert parts["x"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_correlated_noise_currents_cancel():
+    # out follows gate one for one, so opposite currents into out and gate cancel; a swapped
+    # sign on the cross term would double them instead
+    f = np.array([10.0])
+    currents = isolated(f, {("out", "gate"): 1.0})
+    sources = {("x", "out", "out"): np.ones(1), ("x", "gate", "gate"): np.ones(1),
+               ("x", "out", "gate"): -np.ones(1)}
+    total, _ = atril.output_noise(f, currents, sources, 1e-18, 0.0, 25.0)
+    assert total[0] == pytest.approx(0, abs=1e-6)
+
+
+def test_esr_noise():
+    # 1 ohm of ESR on an output held by 1 S: 4kT R through a divider of 1 ohm against 1 ohm
+    f = np.array([1e9])
+    total, _ = atril.output_noise(f, isolated(f, {}), {}, 1.0, 1.0, 25.0)
+    expected = np.sqrt(4 * atril.BOLTZMANN * 298.15 * 1.0) / 2
+    assert total[0] == pytest.approx(expected, rel=1e-4)
+
+
+def test_output_shift():
+    # the gate follows the input fully: only dv_sg over A_s A_EA beta = 50 remains
+    blocks = single_pole([10.0], t=0.9, k=0.1)
+    assert atril.output_shift(blocks, -0.15, 0.5) == pytest.approx(-0.01)
+    # following 0.8 leaves 20% of the input step for the loop as well
+    blocks = single_pole([10.0], t=0.8)
+    assert atril.output_shift(blocks, -0.15, 0.5) == pytest.approx((-0.15 * 0.2 - 0.5) / 50)
+
+
+def test_noise_file():
+    f, density = bench.read_density(CASES / "model_noise_good.txt")
+    assert f == pytest.approx([10.0, 11.2201845])
+    assert density == pytest.approx([2.5e-6, 2.4e-6])
+
+
+@pytest.mark.parametrize("case", ["model_noise_garbled.txt", "model_noise_wrong_vector.txt",
+                                  "model_noise_absent.txt"])
+def test_noise_file_bad(case):
+    with pytest.raises(bench.BenchError):
+        bench.read_density(CASES / case)
+
+
+def test_gate_for_a_current():
+    # 20 mA lies halfway between 10 and 30 mA, at 1.1 V
+    assert bench.gate_for(CASES / "model_sweep_good.txt", 20e-3) == pytest.approx(1.1)
+    with pytest.raises(bench.BenchError):
+        bench.gate_for(CASES / "model_sweep_good.txt", 50e-3)

@@ -4,12 +4,19 @@ Atril summing amplifier alone at the regulator's operating point
 .include @ROOT@/ip/atril_wires.spice
 
 * PORTS HELD AT THE REGULATOR'S OPERATING POINT
+* Each held port reaches its source through a sense resistor that makes no noise. 10 uohm is
+* small against every port; much less leaves the AC solution short of digits.
 vvin vin 0 dc @V_VIN@ ac 0
-verr err 0 dc @V_ERR@ ac 0
-vgate gate 0 dc @V_GATE@ ac 0
-vvcm vcm 0 dc @V_VCM@ ac 0
-vvbn vbn 0 dc @V_VBN@ ac 0
-vfb fb 0 dc @V_FB@ ac 0
+verr err_held 0 dc @V_ERR@ ac 0
+rs_err err err_held 1e-5 noisy=0
+vgate gate_held 0 dc @V_GATE@ ac 0
+rs_gate gate gate_held 1e-5 noisy=0
+vvcm vcm_held 0 dc @V_VCM@ ac 0
+rs_vcm vcm vcm_held 1e-5 noisy=0
+vvbn vbn_held 0 dc @V_VBN@ ac 0
+rs_vbn vbn vbn_held 1e-5 noisy=0
+vfb fb_held 0 dc @V_FB@ ac 0
+rs_fb fb fb_held 1e-5 noisy=0
 
 * CONTROLS
 vctl ctl0 0 0
@@ -40,5 +47,11 @@ foreach port vvin verr vgate vvcm vvbn vfb
   wrdata ff_$port i(vfb) i(verr) i(vgate) i(vvcm) i(vvbn) v(xff.b)
   alter $port acmag=0
 end
+
+* NOISE CURRENTS INTO THE PORTS
+* Every sense resistor goes to 1 mohm, so a port's noise voltage is the block's noise current
+* times 1 mohm; the differences between ports give the currents' correlation.
+destroy all
+@NOISE_RUNS@
 .endc
 .end

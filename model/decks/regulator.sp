@@ -37,5 +37,9 @@ op
 print v(vin) v(vref) v(vout) v(xdut.fb) v(xdut.err) v(xdut.gate) v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vcasn) v(xdut.vcasp) > op.txt
 ac @SWEEP@
 wrdata ac.txt v(vin) v(vout) v(xdut.gate) v(xdut.err) v(xdut.vcm) v(xdut.fb) v(xdut.vbn) v(xdut.vbp) v(xdut.vcasn) v(xdut.vcasp) v(xdut.xff.b)
+noise v(vout) vsup @NOISE_SWEEP@
+print onoise_total > noise.txt
+setplot noise1
+wrdata noise_out onoise_spectrum
 .endc
 .end
