@@ -5,14 +5,15 @@ The plan was reviewed before any circuit work by reviewers who had no part in it
 concrete cases through it by hand and reported only faults they could show. A second reading of
 the plan later added one more case (DR13). A second round, held on the as-built netlists before
 the core is drawn, added DR14 to DR23; DR22 and DR23 belong to the model and the test register
-and are entered with them. The plan was corrected for every finding, and no limit of the
+and were entered with them. The plan was corrected for every finding, and no limit of the
 specification was eased.
 
 The results below come from the schematic netlists of commit 57575c9 (junction areas and
 estimated wire loads, no layout). "Sign-off run" is ``signoff run signoff/atril.toml``; "review
 run" is ``make review``, which keeps each output in ``build/review/NAME.txt`` under the name given
 in brackets; "crossings run" is ``make crossings``. Rows DR14 and DR16 to DR21 also give results on the extracted core, from the sign-off run of
-commit 31c33ee.
+commit 31c33ee. Rows DR22 and DR23 come from the sign-off run of commit 940d4fb, also on the
+extracted core.
 
 Findings
 --------
@@ -225,6 +226,32 @@ Findings
      - The time of the whole .ci/run on a clean clone.
      - The whole .ci/run on a clean clone of 31c33ee, all rows on the extracted core: 6 min
        49 s on 8 cores. One extracted function run takes about 2 minutes.
+   * - DR22
+     - high
+     - ngspice sets up the co-simulated register afresh for each analysis and an operating
+       point has no clock edges, so in an .ac bench the register sits at reset and the screen
+       read through it shows about 0 dB.
+     - The .ac screen keeps its control source. The function bench co-simulates the register
+       (Icarus through d_cosim), enters feed-forward off and back by frames, and compares the
+       1 MHz ripple with and without in one transient.
+     - Own row ff_screen (at least 12 dB at tt) in the sign-off run.
+     - ff_screen 19.2 dB at tt, with ff_off at 1.80 V on its pin in the off window and back at
+       0 V after; the .ac screen with its control source reads 15.6 dB. A copy of the deck with
+       the tester's lines idle read -0.06 dB (a scratch run, not committed).
+   * - DR23
+     - high
+     - At 1.75 and 1.95 V and 20 mA the residue is about 0.01 to 0.04 of g_m, so 3 dB of
+       agreement needs t, k and g_ds/g_m to a few tenths of a percent. Block benches loaded
+       differently from the regulator miss by more, and without alpha the R_F1 fault would not
+       move the model.
+     - Each block runs alone with every port held at the voltages of the regulator's operating
+       point in the same command run, one port at a time carrying the AC source. The model writes
+       the current balance at each node between blocks from those currents; t, k, alpha, e, A_s,
+       A_EA, g_m and g_ds follow from it.
+     - model_agreement at every corner and both inputs; fault_rf1_half_model failing the model's
+       own row model_ffoff.
+     - model_agreement 0.000 to 0.003 dB at every corner and input. model_ffoff reads 15.9 dB,
+       and fault_rf1_half_model brings it to 4.5 dB, so the fault fails the model's row.
 
 Checks that found nothing
 -------------------------

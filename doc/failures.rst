@@ -234,3 +234,13 @@ follow vin with gain, so vcasn's load carried -0.44% of the input ripple where t
   time carrying the AC source, and the model writes Kirchhoff's current law at each node between
   blocks from those currents. The equation's parameters come from eliminating the reference and
   fb nodes, and the model agrees with the transistors within 0.01 dB.
+
+Co-simulated register held at x
+-------------------------------
+
+In the first function bench with the register, rst_n was low from time zero. Icarus resets the
+flip-flops only on a falling edge of rst_n, so every output stayed x, which the output bridges
+passed on as a low level, and the register ignored every frame.
+
+* Fix: the bench's rst_n starts high for 1 ns and then falls, so the reset takes effect. The
+  register itself needs no change: on silicon the power-on reset pulses rst_n.

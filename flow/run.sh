@@ -43,8 +43,8 @@ listed=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
 [[ $listed == "$violations" ]] || { echo "route log counts $violations violations, report lists $listed" >&2; exit 1; }
 
 # SLACK, ONE CORNER AT A TIME
-setup=""
-hold=""
+source "$root/flow/least.sh"
+declare -A slacks=([setup]="" [hold]="")
 for corner in slow fast; do
   log=$work/slack_$corner.log
   TIMING_LIB=${liberty[$corner]} TIMING_DB=$results/6_final.odb TIMING_SDC=$root/flow/atril_treg.sdc \
@@ -60,12 +60,11 @@ for corner in slow fast; do
   for name in setup hold; do
     value=$(awk -v name="$name" '$1 == "slack" && $2 == name { print $3 }' "$log")
     [[ $value =~ ^-?[0-9]+\.[0-9]+$ ]] || { echo "no $name slack at $corner" >&2; exit 1; }
-    current=${!name}
-    if [[ -z $current ]] || awk -v a="$value" -v b="$current" 'BEGIN { exit !(a < b) }'; then
-      printf -v "$name" '%s' "$value"
-    fi
+    slacks[$name]+=" $value"
   done
 done
+setup=$(least ${slacks[setup]}) || { echo "no setup slack to compare" >&2; exit 1; }
+hold=$(least ${slacks[hold]}) || { echo "no hold slack to compare" >&2; exit 1; }
 
 echo "route_violations = $violations"
 echo "setup_slack_ns = $setup"

@@ -129,19 +129,18 @@ def plot(records, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    harmonics = np.arange(1, 20, 2)
     for corner, (time, supply, out) in records.items():
-        steady = (time > 1e-3) & (time < STEP_ON - 10e-6)
-        spectrum = np.abs(np.fft.rfft(out[steady] * np.hanning(steady.sum()))) * 2 / steady.sum()
-        frequencies = np.fft.rfftfreq(steady.sum(), STEP)
-        keep = (frequencies > 1e5) & (frequencies < 2e7)
-        axes[0].semilogx(frequencies[keep], 20 * np.log10(spectrum[keep] + 1e-15), label=corner,
-                         linewidth=0.8)
+        start = np.nonzero(time > 1e-3)[0][0]
+        chunk = slice(start, start + int(round(1e-3 / STEP)))
+        levels = [tone(out[chunk], STEP, n * F_BUCK) for n in harmonics]
+        axes[0].semilogx(harmonics * F_BUCK, 20 * np.log10(levels), "o-", label=corner,
+                         linewidth=0.8, markersize=3)
         near = (time > STEP_ON - 5e-6) & (time < STEP_ON + 40e-6)
         axes[1].plot((time[near] - STEP_ON) * 1e6, out[near] * 1e3, label=corner, linewidth=0.8)
-    axes[0].set_ylim(-200, -80)
     axes[0].set_xlabel("frequency (Hz)")
-    axes[0].set_ylabel("output (dBV)")
-    axes[0].set_title("Output spectrum, 1 MHz buck ripple", fontsize=9)
+    axes[0].set_ylabel("output ripple (dBV, peak)")
+    axes[0].set_title("Output at each harmonic of the 1 MHz triangle", fontsize=9)
     axes[1].set_xlabel("time from the step (us)")
     axes[1].set_ylabel("output change (mV)")
     axes[1].set_title("1 to 20 mA step", fontsize=9)

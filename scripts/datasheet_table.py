@@ -87,7 +87,7 @@ def table(specs, values, run):
         for corner in CORNERS:
             key = corner + (" mismatch" if spec.get("samples") else "")
             figures.append(worst(rows[key], spec) if key in rows else None)
-        about = ("Stretch: " if spec.get("stretch") else "") + spec["about"]
+        about = spec["about"]
         lines += [f"   * - {about}", f"     - {limit_text(spec)}"]
         lines += [f"     - {cell(value)}" for value in figures]
         lines += [f"     - {status(spec, figures)}"]

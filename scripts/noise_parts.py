@@ -101,10 +101,15 @@ def main():
         if excess <= 0:
             print(f"  the stretch row of {STRETCH_UV:g} uVrms is met")
             continue
-        print(f"  to reach {STRETCH_UV:g} uVrms, {math.sqrt(excess) * 1e6:.1f} uVrms must go; alone, that is")
-        for label, power in sorted(powers.items(), key=lambda item: -item[1]):
-            if power > excess:
-                print(f"    {label}: {100 * excess / power:.0f}% of its power")
+        enough = [(label, power) for label, power in sorted(powers.items(), key=lambda item: -item[1])
+                  if power > excess]
+        print(f"  to reach {STRETCH_UV:g} uVrms, {math.sqrt(excess) * 1e6:.1f} uVrms must go", end="")
+        if not enough:
+            print("; no contributor alone holds that much")
+            continue
+        print("; alone, that is")
+        for label, power in enough:
+            print(f"    {label}: {100 * excess / power:.0f}% of its power")
     return status
 
 

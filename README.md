@@ -27,12 +27,13 @@ Input is 1.65 to 1.95 V, temperature -40 to 85 C. The reference (1.2 V) and the 
 | atril_pass | pfet_01v8 pass device, 2432 um at 0.15 um, output divider, pass-off switch |
 | atril_tbuf | Transmission-gate mux with its decoder and a two-stage Miller buffer to the test pin |
 | atril_ldo | Top level, wires the five cells |
+| atril_treg | Serial test register in SystemVerilog (rtl/), in the vin domain, which drives the five controls |
 
-The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb_sel0, atb_sel1 and rst_n. The controls are active high at 0 V or vin. Until the test register exists, the benches drive them at their reset values through 1 kohm.
+The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb_sel0, atb_sel1 and rst_n. The controls are active high at 0 V or vin. The function bench co-simulates the test register in Icarus through ngspice's d_cosim and enters each mode by a frame. The other benches drive the controls through 1 kohm at their values, since a co-simulated register sits at reset in an .ac or .noise run. The datasheet (doc/datasheet.rst) gives the pins, the register map and every figure at each corner.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/atril.toml` on commit 31c33ee, with atril_ea, atril_ff and atril_bias drawn (`make gds`) and extracted by Magic with wiring capacitance. The pass device and the test buffer are not drawn and run from their schematics, so signoff labels the whole-regulator rows "met on the schematic" although the three drawn blocks in them are extracted. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
+All figures come from one run of `signoff run signoff/atril.toml` on commit 940d4fb, with atril_ea, atril_ff and atril_bias drawn (`make gds`) and extracted by Magic with wiring capacitance. The pass device and the test buffer are not drawn and run from their schematics, so signoff labels the whole-regulator rows "met on the schematic" although the three drawn blocks in them are extracted. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -45,17 +46,22 @@ All figures come from one run of `signoff run signoff/atril.toml` on commit 31c3
 | No-load output at 1.65 and 1.95 V | at most 1% | 0.002% | 0.045% (ff_hot) | met |
 | Excursion, 1 to 20 mA step in 100 ns | at most 30 mV | 4.4 mV | 5.5 mV (ff_hot) | met |
 | Quiescent current, no load, test buffer off | at most 300 uA | 270 uA | | met |
-| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -71.5 dB | | met |
-| Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.13% | 0.76% (ff_hot) | met |
+| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -71.4 dB | | met |
+| Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.17% | 0.80% (ff_hot) | met |
 | Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 67.1 deg | 66.5 deg (ss_cold) | met |
 | Summing amplifier pole, 20 mA | at least 5 MHz | 6.28 MHz | 5.79 MHz (ss_cold) | met |
 | Test buffer phase margin (schematic) | at least 45 deg | 73.7 deg | 67.4 deg (ff_hot) | met |
 | Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.6 uA | 7.31 uA (ss_cold) | met |
 | Stretch: PSR at 1 MHz | at most -50 dB | -62.8 dB | -55.1 dB | met |
 | Stretch: output noise | at most 35 uVrms | 39.1 uVrms | 43.7 uVrms | missed |
-| Model agreement, register bench and reset, register flow | | | | not built |
+| Model PSR at 1 MHz and 20 mA against the transistors, 1.75 and 1.95 V | within 3 dB | 0.000 dB | 0.003 dB (ss_cold, 1.75 V) | met |
+| Test register's self-checking bench (Icarus), failures | 0 | 0 | | met |
+| Unknown register outputs after reset (Icarus) | 0 | 0 | | met |
+| Register in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
+| Register: worst setup slack, slow and fast corners, 5% derate | at least 0 | 14.71 ns | | met |
+| Register: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.214 ns | | met |
 
-Each drawn block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml), in which the three drawn blocks pass DRC in KLayout and Magic with no error and match in LVS, and the block's row holds on the extraction. The same run gives:
+Each drawn block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml), in which the three drawn blocks pass DRC in KLayout and Magic with no error and match in LVS, and the block's row holds on the extraction. Their run on commit 31c33ee gave the figures below; the drawn cells have not changed since:
 
 | Block | Row | Worst | Area | Extracted wiring |
 |---|---|---|---|---|
@@ -72,13 +78,21 @@ The configuration also holds the project's own rows. Every one is met in the sam
 | Error amplifier gain, every corner | 15 to 19 | 17.04 to 17.35 |
 | Error amplifier output pole | at least 3 MHz | 6.41 MHz (ss_cold) |
 | Supply ripple at err at 1 MHz, 1.65 to 1.95 V, 1 to 20 mA | at most 0.2% | 0.36% to 0.73% (0.73% at ss_cold, 20 mA, 1.65 V), missed |
-| vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.31% |
+| vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.31% (ss_cold, 1 MHz) |
 | Summing gain and swing | 3 to 4.5; 1.2 | 3.19; 1.32 (ss_cold) |
 | Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 14.3 dB |
 | Bias start-up over 10 mismatch samples, ss_cold, both ramps | at least 5 uA | 6.65 uA |
 | No-load output at 1.8 V against 1.4 V over 10 mismatch samples, tt | within 2% | 0.78% |
 | 1 MHz ripple of the whole regulator from a supply ramp, every corner | at most -40 dB | -59.9 dB (ff_hot) |
+| Screen through the test register: 1 MHz ripple with feed-forward off against on in one transient, tt | at least 12 dB | 19.2 dB |
+| The model's prediction of the screen, 1 MHz, 20 mA, tt | at least 12 dB | 15.9 dB |
 | res_high_po noise against 4kTR | 0.9 to 1.1 | 1.00 |
+
+Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (4.0 dB) and the model's own row (4.5 dB), and the register reset with ff_off set fails the register's bench (949 failures). A fourth, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
+
+## Behavioural model
+
+model/atril.py describes the regulator by the feed-forward LDO's PSR equation ("High Performance Circuits for Power Management and Millimeter Wave Applications", section 2.2, equation 2.20), extended with the summing stage's tracking gain, the error amplifier's supply coupling, the ripple of vcm and vbn, err's coupling from the gate and the output network. It also gives the output noise and the output error. The command bench model (model/bench.py) runs every block alone at the regulator's operating point at each corner and input, takes the model's parameters from those runs, and prints the model's PSR at 1 MHz beside the regulator's own .ac of the same run. `make ripple` puts 10 ms of a modelled buck waveform and a load step through the model at each corner; its figures are in the datasheet.
 
 The summing device's saturation margin is a device figure, so it is measured in the review run on the schematic (`make review`, bench ffdev) and is no longer a row of the sign-off run.
 
@@ -93,13 +107,14 @@ make          # the whole regulator's benches at the typical corner, with their 
 make test     # the drawn core, sizing sweeps, the project's tests, sign-off of every configuration, the pending list
 ```
 
-`make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make gds` writes the drawn core to build/gds, and `make figures` redraws the gm/ID plot and the picture of the drawn core in doc/figures.
+`make datasheet` runs the benches behind the datasheet's curves at each corner on the extracted core and redraws them in doc/figures; `make ripple` runs the model's ripple record and `make noise-parts` the output noise by contributor. `make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make gds` writes the drawn core to build/gds, and `make figures` redraws the gm/ID plot and the picture of the drawn core in doc/figures.
 
 The project needs:
 - ngspice (45 was used) and the SKY130 kit under `$PDK_ROOT` (sky130A);
 - `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line that reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list;
 - Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC;
-- Python 3 with numpy, matplotlib, pytest and gdstk, which the Makefile installs from PyPI into build/venv.
+- Icarus Verilog (13 was used), whose ngspice module runs the co-simulated register, and the OpenROAD flow scripts under `$FLOW_HOME` with their OpenROAD and Yosys, for the register's stock flow;
+- Python 3 with numpy, scipy, matplotlib, pytest and gdstk, which the Makefile installs from PyPI into build/venv.
 
 ## Layout of the repository
 
@@ -110,6 +125,10 @@ The project needs:
 | benches/ | ngspice testbenches, one per bench of the configuration |
 | signoff/ | The sign-off configurations, the locked limits files and the pending list |
 | crossings/ | The configuration of the crossings, which CI never runs |
-| scripts/ | gm/ID sweeps that size the pass device, the design review runs |
+| scripts/ | gm/ID sweeps that size the pass device, the design review runs, the register's bench runner, the datasheet's figures and table, the noise breakdown |
+| model/ | The behavioural model, its command bench and block decks, and the ripple record |
+| rtl/ | The test register |
+| verif/ | The register's self-checking bench and reset test |
+| flow/ | The register's run through the stock OpenROAD flow, its constraints and settings |
 | tests/ | Tests of the Python measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | Design review, design failures, crossings, figures |
+| doc/ | Datasheet, design review, design failures, crossings, figures |
