@@ -1,4 +1,3 @@
-"""Writes benches/function_frames.inc, the tester lines of the function bench, from the frames below."""
 import argparse
 import sys
 from pathlib import Path

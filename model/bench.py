@@ -160,12 +160,12 @@ NOISE_PORTS = {"ea": ["fb", "err", "vbn", "vbp", "vcasn", "vcasp"], "pass": ["ga
                "ff": ["err", "gate", "vcm", "vbn", "fb"], "bias": ["vcm", "vbn", "vbp", "vcasn", "vcasp"]}
 
 
-def read_density(path):
-    """A noise spectrum written by wrdata: frequency and onoise_spectrum, in V/rtHz."""
+def read_real(path, name):
+    """Two real columns written by wrdata with names: the scale and the vector called name."""
     if not path.exists():
         raise BenchError(f"{path.name} was not written")
     lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+    if not lines or len(lines[0].split()) != 2 or lines[0].split()[1] != name:
         raise BenchError(f"{path.name} has an unexpected header")
     rows = []
     for line in lines[1:]:
@@ -177,6 +177,14 @@ def read_density(path):
         raise BenchError(f"{path.name} has no sweep")
     data = np.array(rows)
     return data[:, 0], data[:, 1]
+
+
+def read_density(path):
+    """A noise spectrum: frequency and onoise_spectrum, in V/rtHz."""
+    f, density = read_real(path, "onoise_spectrum")
+    if not np.all(np.diff(f) > 0):
+        raise BenchError(f"{path.name} is not a frequency sweep")
+    return f, density
 
 
 def noise_runs(nodes):
@@ -220,26 +228,9 @@ def read_noise(folder):
     return f, noise
 
 
-def read_sweep(path, name):
-    """A DC sweep written by wrdata: the swept source and one real vector."""
-    if not path.exists():
-        raise BenchError(f"{path.name} was not written")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or len(lines[0].split()) != 2 or lines[0].split()[1] != name:
-        raise BenchError(f"{path.name} has an unexpected header")
-    rows = []
-    for line in lines[1:]:
-        fields = line.split()
-        if len(fields) != 2 or not all(re.fullmatch(NUMBER, x) for x in fields):
-            raise BenchError(f"{path.name} has a garbled line: {line.strip()}")
-        rows.append([float(x) for x in fields])
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
-
-
 def gate_for(path, current):
     """Gate voltage at which the pass block drives this current into out."""
-    gate, drive = read_sweep(path, "i(vout)")
+    gate, drive = read_real(path, "i(vout)")
     order = np.argsort(drive)
     if not drive.min() <= current <= drive.max():
         raise BenchError(f"{path.name} never reaches {current:g} A")
@@ -392,7 +383,8 @@ def main():
 
     print(f"Figures named model.* below come from the behavioural model, at {vdd:g} V input, "
           f"{ILOAD * 1e3:g} mA and {ESR * 1e3:g} mohm ESR, with its parameters from the block "
-          "benches of this run; transistor_psr_1mhz_db is the whole regulator's .ac in the same run.")
+          "benches of this run; transistor_psr_1mhz_db and transistor_noise_uvrms are the whole "
+          "regulator's .ac and .noise in the same run.")
     for line in describe(f, tables, on):
         print("  " + line)
     parts = ", ".join(f"{block} {atril.rms(f_noise, density, *NOISE_BAND) * 1e6:.1f} uV"
