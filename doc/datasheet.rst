@@ -143,8 +143,8 @@ drawn. The register rows come from Icarus and the stock OpenROAD flow in the sam
 
 The supply ripple at err (0.36 to 0.73% over every corner, input and load, against the 0.2% design
 target) is the one row missed. It is a design target of the error amplifier, not a row of the
-specification, and the PSR rows that it serves hold with 15 dB to spare. The attempts to meet it are recorded in the design failures and
-on the pending list.
+specification, and the PSR rows that it serves hold with 7 dB (10 kHz) and 15 dB (1 MHz) to spare.
+The attempts to meet it are recorded in the design failures and on the pending list.
 
 Supply rejection
 ----------------
@@ -236,10 +236,9 @@ normal). The output comes within 2% of 1.4 V at 21.7 us at tt, 43.0 us at ss_col
 ff_hot, without overshoot, as the bias starts and the summing tail comes up through its RC. After
 the pass device is turned on again it is back within 2% in 7.5 us at tt, 13.5 us at ss_cold and
 4.5 us at ff_hot, having fallen to 1.32, 1.28 and 1.35 V, because the tail restarts through the
-same RC. The
-1 MHz ripple at the output reads -71.4 dB at tt with the feed-forward on and -52.2 dB with it off,
-a screen of 19.2 dB taken through the register (12.5 dB at ss_cold and 8.4 dB at ff_hot, where no
-row applies).
+same RC. The 1 MHz ripple at the output reads -71.4 dB at tt with the feed-forward on and
+-52.2 dB with it off, a screen of 19.2 dB taken through the register (12.5 dB at ss_cold and 8.4 dB
+at ff_hot, where no row applies).
 
 Mismatch
 --------
@@ -313,8 +312,8 @@ At 20 mA and 10 mohm (bench model, sign-off run of commit 940d4fb):
      - Screen, model
      - Noise, model
      - Noise, .noise
-     - t
-     - k
+     - t, real part at 1 MHz
+     - k, real part at 1 MHz
    * - tt
      - 1.75 V
      - -62.80 dB
