@@ -73,13 +73,16 @@ crossings:
 	$(SIGNOFF) run crossings/atril_crossings.toml -v > build/crossings.txt; \
 	  status=$$?; cat build/crossings.txt; exit $$status
 
+# In the loops below, signoff sim exits 1 for any row missed at a corner that the row does not name,
+# so a run counts as done when its bench line carries figures; a failed run prints none.
+
 # Ten milliseconds of buck ripple and a load step through the model at each corner, from a fresh
 # model run at 1.8 V; the figures are recorded in the datasheet.
 ripple: $(VENV)/.installed gds
 	@rm -rf build/ripple
 	@for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at vdd=1.8 --out build/ripple/$$corner \
-	    | grep -E "^model " || exit 1; \
+	    | grep -E "^model [^:]*: [a-z0-9_]+=" || exit 1; \
 	done
 	@$(PYTHON) model/ripple.py build/ripple --figure doc/figures/ripple.png > build/ripple/summary.txt; \
 	  status=$$?; cat build/ripple/summary.txt; exit $$status
@@ -90,13 +93,13 @@ datasheet: $(VENV)/.installed gds treg
 	@rm -rf build/datasheet
 	@for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) ffoff --corner $$corner --samples 0 --at vdd=1.75 --at esr=0.01 \
-	    --out build/datasheet/ffoff/$$corner | grep -E "^ffoff " || exit 1; \
+	    --out build/datasheet/ffoff/$$corner | grep -E "^ffoff [^:]*: [a-z0-9_]+=" || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/datasheet/noise/$$corner \
-	    | grep -E "^noise " || exit 1; \
+	    | grep -E "^noise [^:]*: [a-z0-9_]+=" || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner --at esr=0.01 --out build/datasheet/step/$$corner \
-	    | grep -E "^step " || exit 1; \
+	    | grep -E "^step [^:]*: [a-z0-9_]+=" || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) function --corner $$corner --out build/datasheet/function/$$corner \
-	    | grep -E "^function " || exit 1; \
+	    | grep -E "^function [^:]*: [a-z0-9_]+=" || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_figures.py build/datasheet doc/figures --run "$(RUN)"
 
@@ -105,7 +108,7 @@ noise-parts:
 	@rm -rf build/noiseparts
 	@for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) noiseparts --corner $$corner --schematic --out build/noiseparts/$$corner \
-	    | grep -E "^noiseparts " || exit 1; \
+	    | grep -E "^noiseparts [^:]*: [a-z0-9_]+=" || exit 1; \
 	done
 	@$(PYTHON_BASE) scripts/noise_parts.py build/noiseparts/*/spec/noiseparts/*/noise_parts.txt \
 	  > build/noiseparts/summary.txt; status=$$?; cat build/noiseparts/summary.txt; exit $$status
