@@ -107,10 +107,10 @@ datasheet: $(VENV)/.installed gds treg
 noise-parts:
 	@rm -rf build/noiseparts
 	@for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) noiseparts --corner $$corner --schematic --out build/noiseparts/$$corner \
-	    | grep -E "^noiseparts [^:]*: [a-z0-9_]+=" || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --schematic --out build/noiseparts/$$corner \
+	    | grep -E "^noise [^:]*: [a-z0-9_]+=" || exit 1; \
 	done
-	@$(PYTHON_BASE) scripts/noise_parts.py build/noiseparts/*/spec/noiseparts/*/noise_parts.txt \
+	@$(PYTHON_BASE) scripts/noise_parts.py build/noiseparts/*/spec/noise/*/noise_parts.txt \
 	  > build/noiseparts/summary.txt; status=$$?; cat build/noiseparts/summary.txt; exit $$status
 
 clean:

@@ -31,12 +31,15 @@ ratb atb 0 10meg
 .control
 op
 echo "vout_v = $&v(vout)"
-noise v(vout) vsup dec 50 10 100k
+* every point carries each device's share, and noise2 keeps each device's integral for the
+* breakdown by contributor
+noise v(vout) vsup dec 50 10 100k 1
 set wr_singlescale
 setplot noise1
 wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"
+print all > noise_parts.txt
 .endc
 .end

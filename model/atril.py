@@ -35,9 +35,13 @@ class Blocks:
 
 
 # OUTPUT NETWORK
-def load_admittance(blocks):
-    s = 2j * np.pi * blocks.f
-    return 1 / (blocks.esr + 1 / (s * blocks.c_out)) + blocks.g_load
+def load_admittance(f, c_out, esr, g_load=0.0):
+    s = 2j * np.pi * f
+    return 1 / (esr + 1 / (s * c_out)) + g_load
+
+
+def output_load(blocks):
+    return load_admittance(blocks.f, blocks.c_out, blocks.esr, blocks.g_load)
 
 
 # SUPPLY REJECTION
@@ -54,18 +58,22 @@ def residue(blocks):
     return 1 + blocks.g_ds / blocks.g_m - gate_following(blocks)
 
 
+def forward_gain(blocks):
+    """Gate per volt of out through the divider, the error amplifier and the summing stage."""
+    return blocks.a_s * blocks.a_ea_beta / (1 - blocks.a_s * blocks.c_gate)
+
+
 def loop_gain(blocks):
-    return blocks.g_m * blocks.a_s * blocks.a_ea_beta / (1 - blocks.a_s * blocks.c_gate)
+    return blocks.g_m * forward_gain(blocks)
+
+
+def output_impedance(blocks):
+    return 1 / (output_load(blocks) + blocks.y_pass + blocks.g_ds + loop_gain(blocks))
 
 
 def psr(blocks):
     """v_out / v_in."""
-    return blocks.g_m * residue(blocks) / (
-        load_admittance(blocks) + blocks.y_pass + blocks.g_ds + loop_gain(blocks))
-
-
-def output_impedance(blocks):
-    return 1 / (load_admittance(blocks) + blocks.y_pass + blocks.g_ds + loop_gain(blocks))
+    return blocks.g_m * residue(blocks) * output_impedance(blocks)
 
 
 # OUTPUT ERROR
@@ -76,8 +84,7 @@ def output_shift(blocks, dv_in, dv_sg):
     dv_sg through err, so fb and the output give way by it over the forward gain.
     """
     following = gate_following(blocks)[0].real
-    forward = (blocks.a_s * blocks.a_ea_beta / (1 - blocks.a_s * blocks.c_gate))[0].real
-    return (dv_in * (1 - following) - dv_sg) / forward
+    return (dv_in * (1 - following) - dv_sg) / forward_gain(blocks)[0].real
 
 
 # NODE EQUATIONS FROM THE BLOCK BENCHES
@@ -128,9 +135,7 @@ def parameters(f, currents, direct, c_out, esr, g_load=0.0):
     direct holds the gate's drive from vin alone, split into the part through the divider
     (k_drive) and the rest (t_drive), on the right-hand side of the gate's equation.
     """
-    shell = Blocks(f=f, g_m=0, g_ds=0, y_pass=0, t=0, k=0, k_ref=0, a_s=0, e=0, a_ea_beta=0,
-                   c_gate=0, c_out=c_out, esr=esr, g_load=g_load)
-    y_load = load_admittance(shell)
+    y_load = load_admittance(f, c_out, esr, g_load)
     matrix, rhs = node_equations(currents, y_load)
     reduced, drive = reduce(matrix, rhs, KEPT)
     out, gate, err = 0, 1, 2
@@ -139,16 +144,17 @@ def parameters(f, currents, direct, c_out, esr, g_load=0.0):
     g_ds = -drive[:, out] - g_m
     y_pass = -reduced[:, out, out] - y_load - g_ds
 
-    y_gate = reduced[:, gate, gate]
-    a_s = reduced[:, gate, err] / y_gate
-    t = direct["t_drive"] / y_gate
-    k = direct["k_drive"] / y_gate
-    k_ref = drive[:, gate] / y_gate - t - k
+    # each kept row divided by its own coefficient gives the node's voltage
+    own_gate = reduced[:, gate, gate]
+    a_s = reduced[:, gate, err] / own_gate
+    t = direct["t_drive"] / own_gate
+    k = direct["k_drive"] / own_gate
+    k_ref = drive[:, gate] / own_gate - t - k
 
-    y_err = reduced[:, err, err]
-    e = drive[:, err] / y_err
-    a_ea_beta = reduced[:, err, out] / y_err
-    c_gate = reduced[:, err, gate] / y_err
+    own_err = reduced[:, err, err]
+    e = drive[:, err] / own_err
+    a_ea_beta = reduced[:, err, out] / own_err
+    c_gate = reduced[:, err, gate] / own_err
 
     return Blocks(f=f, g_m=g_m, g_ds=g_ds, y_pass=y_pass, t=t, k=k, k_ref=k_ref, a_s=a_s, e=e,
                   a_ea_beta=a_ea_beta, c_gate=c_gate, c_out=c_out, esr=esr, g_load=g_load)
@@ -164,9 +170,7 @@ def output_noise(f, currents, sources, c_out, esr, temperature):
     sources[(block, p, q)] is the cross-spectrum of a block's noise currents into nodes p and q
     (A^2/Hz, p == q for a port's own), one entry for each pair. The ESR's own noise is added.
     """
-    shell = Blocks(f=f, g_m=0, g_ds=0, y_pass=0, t=0, k=0, k_ref=0, a_s=0, e=0, a_ea_beta=0,
-                   c_gate=0, c_out=c_out, esr=esr)
-    y_load = load_admittance(shell)
+    y_load = load_admittance(f, c_out, esr)
     matrix, _ = node_equations(currents, y_load)
     out = NODES.index("out")
     per_ampere = np.linalg.inv(matrix)[:, out, :]

@@ -20,6 +20,11 @@ C_OUT = 1e-6
 ILOAD = 0.02
 ESR = 0.01
 
+# REGULATION ROW: no load at the nominal input against full load at the lowest
+V_NOMINAL = 1.8
+V_LOW = 1.65
+V_OUT = 1.4
+
 REGULATOR_NODES = ["v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.err)", "v(xdut.vcm)", "v(xdut.fb)",
                    "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vcasn)", "v(xdut.vcasp)", "v(xdut.xff.b)"]
 
@@ -126,11 +131,15 @@ BLOCK_COLUMNS = {
     "ff": ["i(vfb)", "i(verr)", "i(vgate)", "i(vvcm)", "i(vvbn)", "v(xff.b)"],
     "bias": ["i(vvcm)", "i(vvbn)", "i(vvbp)", "i(vvcasn)", "i(vvcasp)"],
 }
+# every held port but vin, whose source stays ideal
+NOISE_PORTS = {block: [SOURCES[source] for source in sources if source != "vvin"]
+               for block, sources in BLOCK_PORTS.items()}
 
 
 def run_blocks(folder, header, netlist, ports):
+    values = {**ports, "V_NOMINAL": V_NOMINAL, "V_LOW": V_LOW}
     for block in BLOCK_PORTS:
-        run_deck(block, folder, {**ports, "NOISE_RUNS": noise_runs(NOISE_PORTS[block])}, header,
+        run_deck(block, folder, {**values, "NOISE_RUNS": noise_runs(NOISE_PORTS[block])}, header,
                  netlist)
     return read_blocks(folder)
 
@@ -154,10 +163,6 @@ def read_blocks(folder):
                 table[(node, SOURCES[source])] = values
         tables[block] = table
     return f, tables
-
-
-NOISE_PORTS = {"ea": ["fb", "err", "vbn", "vbp", "vcasn", "vcasp"], "pass": ["gate", "out", "fb"],
-               "ff": ["err", "gate", "vcm", "vbn", "fb"], "bias": ["vcm", "vbn", "vbp", "vcasn", "vcasp"]}
 
 
 def read_real(path, name):
@@ -238,11 +243,11 @@ def gate_for(path, current):
 
 
 def regulation(folder, blocks):
-    """The model's output change from no load at 1.8 V to 20 mA at 1.65 V, in % of 1.4 V."""
-    v_sg_low = 1.65 - gate_for(folder / "pass" / "dc_low_line", 20e-3)
-    v_sg_nominal = 1.8 - gate_for(folder / "pass" / "dc_nominal", 0.0)
-    shift = atril.output_shift(blocks, -0.15, v_sg_low - v_sg_nominal)
-    return 100 * abs(shift) / 1.4, v_sg_low - v_sg_nominal
+    """The model's output change over the regulation row, in % of the output."""
+    v_sg_low = V_LOW - gate_for(folder / "pass" / "dc_low_line", ILOAD)
+    v_sg_nominal = V_NOMINAL - gate_for(folder / "pass" / "dc_nominal", 0.0)
+    shift = atril.output_shift(blocks, V_LOW - V_NOMINAL, v_sg_low - v_sg_nominal)
+    return 100 * abs(shift) / V_OUT, v_sg_low - v_sg_nominal
 
 
 def summed(tables):
@@ -254,15 +259,15 @@ def summed(tables):
     return currents
 
 
-def gate_drive(tables):
-    """Drive of the gate from vin, split at the feed-forward divider.
+def gate_per_volt_of_b(ff):
+    """The pair's current into the gate per volt of b: its current per volt of vcm over b's
+    share of vcm, since vcm reaches the pair only through b."""
+    return ff[("gate", "vcm")] / ff[("b", "vcm")]
 
-    The pair's current into the gate per volt of b is its current per volt of vcm over b's
-    share of vcm; the divider's part is that times alpha.
-    """
-    ff = tables["ff"]
-    per_volt_of_b = ff[("gate", "vcm")] / ff[("b", "vcm")]
-    through_divider = per_volt_of_b * ff[("b", "vin")]
+
+def gate_drive(tables):
+    """Drive of the gate from vin, split at the feed-forward divider (alpha of vin on b)."""
+    through_divider = gate_per_volt_of_b(tables["ff"]) * tables["ff"][("b", "vin")]
     total = sum(table.get(("gate", "vin"), 0) for table in tables.values())
     return {"t_drive": -(total - through_divider), "k_drive": -through_divider}
 
@@ -270,7 +275,7 @@ def gate_drive(tables):
 def feedforward_off(tables):
     """The summing amplifier with R_F1 opened: b sits at vcm and the divider draws nothing."""
     ff = dict(tables["ff"])
-    per_volt_of_b = ff[("gate", "vcm")] / ff[("b", "vcm")]
+    per_volt_of_b = gate_per_volt_of_b(ff)
     ff[("gate", "vin")] = ff[("gate", "vin")] - per_volt_of_b * ff[("b", "vin")]
     ff[("gate", "vcm")] = per_volt_of_b
     ff[("vcm", "vin")] = np.zeros_like(ff[("vcm", "vin")])
@@ -281,8 +286,8 @@ def feedforward_off(tables):
 
 def characterise(folder, header, netlist):
     """Runs the regulator and each block at its operating point."""
-    work = run_deck("regulator", folder, {"ILOAD": ILOAD, "ESR": ESR, "FFOFF": 0}, header, netlist)
-    op_names = ["v(vin)", "v(vref)", "v(vout)", "v(xdut.fb)", "v(xdut.err)", "v(xdut.gate)",
+    work = run_deck("regulator", folder, {"ILOAD": ILOAD, "ESR": ESR}, header, netlist)
+    op_names = ["v(vin)", "v(vout)", "v(xdut.fb)", "v(xdut.err)", "v(xdut.gate)",
                 "v(xdut.vcm)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vcasn)", "v(xdut.vcasp)"]
     op = read_print(work / "op.txt", op_names)
     regulator = read_wrdata(work / "ac.txt", REGULATOR_NODES)

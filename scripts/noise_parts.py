@@ -76,7 +76,7 @@ def pair_flicker_share(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("parts", type=Path, nargs="+", help="noise_parts.txt of a noiseparts run")
+    parser.add_argument("parts", type=Path, nargs="+", help="noise_parts.txt of a run of the noise bench")
     arguments = parser.parse_args()
 
     status = 0

@@ -35,7 +35,7 @@ def test_first_order_output_network():
 def test_output_network_with_esr():
     blocks = single_pole([1e6], esr=0.1)
     load = 1 / (0.1 - 0.15915494j)
-    assert atril.load_admittance(blocks)[0] == pytest.approx(load, rel=1e-6)
+    assert atril.output_load(blocks)[0] == pytest.approx(load, rel=1e-6)
     assert atril.psr(blocks)[0] == pytest.approx(0.01 / (5.01 + load), rel=1e-6)
 
 
@@ -85,7 +85,7 @@ def test_parameters_from_a_hand_network():
     assert blocks.a_ea_beta == pytest.approx([17 * 6 / 7, 17 * 6 / 7])
     assert np.abs(blocks.k_ref).max() < 1e-12
 
-    matrix, rhs = atril.node_equations(currents, atril.load_admittance(blocks))
+    matrix, rhs = atril.node_equations(currents, atril.output_load(blocks))
     out = atril.solve(matrix, rhs)[:, atril.NODES.index("out")]
     assert atril.psr(blocks) == pytest.approx(out, rel=1e-9)
 

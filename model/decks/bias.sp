@@ -26,8 +26,6 @@ xwires vin 0 0 0 vcm vbn vbp vcasn vcasp atril_wires
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print i(vvcm) i(vvbn) > op.txt
 foreach port vvin vvcm vvbn vvbp vvcasn vvcasp
   alter $port acmag=1
   ac @SWEEP@

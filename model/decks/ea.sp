@@ -26,8 +26,6 @@ xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print i(verr) i(vfb) > op.txt
 foreach port vvin vfb verr vvbn vvbp vvcasn vvcasp
   alter $port acmag=1
   ac @SWEEP@

@@ -39,8 +39,6 @@ xwires vin 0 err gate 0 0 0 0 0 atril_wires
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print i(vgate) i(verr) i(vvcm) > op.txt
 foreach port vvin verr vgate vvcm vvbn vfb
   alter $port acmag=1
   ac @SWEEP@

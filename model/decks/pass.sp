@@ -20,8 +20,6 @@ xpass vin 0 gate out fb passoff atril_pass
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print i(vout) i(vgate) i(vfb) > op.txt
 foreach port vvin vgate vout vfb
   alter $port acmag=1
   ac @SWEEP@
@@ -36,13 +34,14 @@ destroy all
 @NOISE_RUNS@
 
 * V_SG AT THE REGULATION ROW'S TWO POINTS
-* 20 mA into out at 1.65 V, and nothing beyond the divider's own current at 1.8 V
-alter vvin dc = 1.65
-dc vgate 0.2 1.65 1m
+* full load into out at the lowest input, and nothing beyond the divider's own current at the
+* nominal one
+alter vvin dc = @V_LOW@
+dc vgate 0.2 @V_LOW@ 1m
 wrdata dc_low_line i(vout)
 destroy all
-alter vvin dc = 1.8
-dc vgate 0.2 1.8 1m
+alter vvin dc = @V_NOMINAL@
+dc vgate 0.2 @V_NOMINAL@ 1m
 wrdata dc_nominal i(vout)
 .endc
 .end

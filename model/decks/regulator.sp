@@ -3,7 +3,7 @@ Atril regulator at its operating point, reference for the model
 .include @NETLIST@
 .include @ROOT@/ip/atril_ldo.spice
 .include @ROOT@/ip/atril_wires.spice
-.param iload=@ILOAD@ esr=@ESR@ ffoff=@FFOFF@
+.param iload=@ILOAD@ esr=@ESR@
 
 * SUPPLY AND REFERENCE
 vsup sup 0 dc {vdd} ac 1
@@ -11,10 +11,9 @@ rsup sup vin 10m
 vref0 ref0 0 1.2
 rref ref0 vref 1k
 
-* CONTROLS
+* CONTROLS AT RESET VALUES
 vctl ctl0 0 0
-vffctl ffctl 0 {ffoff*vdd}
-rffoff ffctl ffoff 1k
+rffoff ctl0 ffoff 1k
 rpassoff ctl0 passoff 1k
 rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
@@ -34,7 +33,7 @@ ratb atb 0 10meg
 set wr_singlescale
 set wr_vecnames
 op
-print v(vin) v(vref) v(vout) v(xdut.fb) v(xdut.err) v(xdut.gate) v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vcasn) v(xdut.vcasp) > op.txt
+print v(vin) v(vout) v(xdut.fb) v(xdut.err) v(xdut.gate) v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vcasn) v(xdut.vcasp) > op.txt
 ac @SWEEP@
 wrdata ac.txt v(vin) v(vout) v(xdut.gate) v(xdut.err) v(xdut.vcm) v(xdut.fb) v(xdut.vbn) v(xdut.vbp) v(xdut.vcasn) v(xdut.vcasp) v(xdut.xff.b)
 noise v(vout) vsup @NOISE_SWEEP@

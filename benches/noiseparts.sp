@@ -1,41 +1,0 @@
-Atril output noise by contributor
-.include ip/atril_ldo.spice
-.include ip/atril_wires.spice
-.param vdd=1.8 iload=0.01 esr=0.01
-
-* SUPPLY AND REFERENCE
-vsup sup 0 dc {vdd} ac 1
-rsup sup vin 10m
-vref0 ref0 0 1.2
-rref ref0 vref 1k
-
-* CONTROLS AT RESET VALUES
-vctl ctl0 0 0
-rffoff ctl0 ffoff 1k
-rpassoff ctl0 passoff 1k
-rtben ctl0 atben 1k
-rsel0 ctl0 sel0 1k
-rsel1 ctl0 sel1 1k
-rrstn ctl0 rstn 1k
-
-xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn atril_ldo
-
-* OUTPUT CAPACITOR AND LOAD
-cout vout cesr 1u
-resr cesr 0 {esr}
-* electronic load: a current sink that runs out of headroom below about 0.1 V
-bload vout 0 i={iload * (1 - exp(-max(v(vout), 0) / 0.05))}
-catb atb 0 20p
-ratb atb 0 10meg
-
-.control
-op
-echo "vout_v = $&v(vout)"
-* every point carries each device's share, and noise2 keeps each device's integral
-noise v(vout) vsup dec 50 10 100k 1
-setplot noise2
-let vn = onoise_total * 1e6
-echo "vn_uvrms = $&vn"
-print all > noise_parts.txt
-.endc
-.end
