@@ -27,9 +27,11 @@ $(VENV)/.installed: requirements.txt
 # FULL CHECK
 test: gds treg gmid pytest signoff pending
 
-# DRAWN CORE
+# LAYOUT, ONE FILE A BLOCK
+BLOCKS := atril_ea atril_ff atril_bias atril_pass atril_tbuf
+
 gds: $(VENV)/.installed
-	$(PYTHON) layout/atril_core.py build/gds
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds || exit 1; done
 
 # TEST REGISTER, CO-SIMULATED IN THE FUNCTION BENCH
 treg: build/treg/atril_treg.vvp
@@ -63,6 +65,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # DESIGN REVIEW AND CROSSINGS, OUTSIDE CI
+# The review benches read devices by name, so they run on the schematic in their own configuration.
 review:
 	bash scripts/review.sh build/review
 

@@ -1,4 +1,4 @@
-"""Generates doc/figures/core.png, the drawn core, from the GDS that `make gds` writes."""
+"""Generates doc/figures/core.png, the five drawn blocks, from the GDS that `make gds` writes."""
 import argparse
 
 import gdstk
@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CELLS = ["atril_bias", "atril_ea", "atril_ff"]
+CELLS = ["atril_bias", "atril_pass", "atril_ea", "atril_ff", "atril_tbuf"]
 LAYERS = [  # drawn from the bottom up
     ((64, 20), "nwell", "#d8d8a0"),
     ((65, 20), "diff", "#6aa84f"),
@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--out", default="doc/figures/core.png")
     args = parser.parse_args()
 
-    fig, ax = plt.subplots(figsize=(5, 6.5), dpi=100)
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     x = 0.0
     for name in CELLS:
         cell = gdstk.read_gds(f"{args.gds}/{name}.gds").top_level()[0]
@@ -45,7 +45,7 @@ def main():
     handles = [plt.Rectangle((0, 0), 1, 1, color=c, alpha=0.55) for _, _, c in LAYERS]
     ax.legend(handles, [n for _, n, _ in LAYERS], fontsize=7, loc="upper center",
               bbox_to_anchor=(0.5, -0.12), ncol=6)
-    ax.set_title("Atril core as drawn (layout/atril_core.py)", fontsize=9)
+    ax.set_title("Atril blocks as drawn (layout/, one file a block)", fontsize=9)
     fig.tight_layout()
     fig.savefig(args.out)
 

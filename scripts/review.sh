@@ -1,22 +1,23 @@
 #!/usr/bin/env bash
 # Design review runs on the schematic, outside CI. Each result is kept in OUT/NAME.txt.
+# Device figures are read by name, which only the schematic keeps.
 set -uo pipefail
 out=${1:-build/review}
-config=signoff/atril.toml
+config=review/atril_review.toml
 mkdir -p "$out"
 status=0
 
 run() {
   local name=$1; shift
   echo "== $name: signoff sim $config $*" | tee "$out/$name.txt"
-  signoff sim "$config" "$@" 2>&1 | grep -v '^Not a sign-off' | tee -a "$out/$name.txt"
+  signoff sim "$config" "$@" --schematic 2>&1 | grep -v '^Not a sign-off' | tee -a "$out/$name.txt"
   [ "${PIPESTATUS[0]}" -eq 0 ] || status=1
 }
 
 # summing stage headroom at the crossings of supply and load
-run dr1_ss_cold ffdev --corner ss_cold --at vdd=1.65 --at iload=0.02 --schematic
-run dr1_ff_hot_1v75 ffdev --corner ff_hot --at vdd=1.75 --at iload=0.001,0.02 --schematic
-run dr1_ff_hot_noload ffdev --corner ff_hot --at vdd=1.95 --at iload=0 --schematic
+run dr1_ss_cold ffdev --corner ss_cold --at vdd=1.65 --at iload=0.02
+run dr1_ff_hot_1v75 ffdev --corner ff_hot --at vdd=1.75 --at iload=0.001,0.02
+run dr1_ff_hot_noload ffdev --corner ff_hot --at vdd=1.95 --at iload=0
 
 # pass device g_ds/g_m and the 10 kHz rows at their worst corners
 run dr3_pass passop --corner ss_cold
