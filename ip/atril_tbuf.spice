@@ -130,14 +130,14 @@ xmsink atb vbno vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=2
 * COMPENSATION
 * The Miller capacitor is two pfet capacitors in anti-parallel. Each is in accumulation
 * for one sign of atb - o2, which keeps 1.7 to 2.3 pF over the whole output swing.
-xrz o2 cz vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.9 kohm at tt, left-half-plane zero near the crossover
+xrz o2 cz vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm at tt, left-half-plane zero near the crossover
 xcc1 cz atb cz cz sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 250 um2, sized with xrz for the phase margin
 xcc2 atb cz atb atb sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ mirror image of xcc1
 
 * FEEDBACK
 * The input gates sense atb through a resistor, which keeps the pad off the gates.
 * The loop-gain testbench injects across it.
-xrs atb sense vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 3.9 kohm, pole far above the crossover
+xrs atb sense vss sky130_fd_pr__res_high_po_0p35 l=3 $ 3.9 kohm, pole far above the crossover
 
 * RESET PULL-DOWN
 * Four long devices in series give 1.2 to 2 uA. A single L = 20 um device returns NaN
