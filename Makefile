@@ -69,9 +69,10 @@ pending:
 review:
 	bash scripts/review.sh build/review
 
-# Shortest bench of each block at the crossings of process, temperature, supply and passives.
+# Shortest bench of each block at the crossings of process, temperature, supply and passives,
+# on the five extracted blocks. M1's headroom is a device figure and stays in the review run.
 # The verdict and every figure are kept in build/crossings.txt, and the crossings note records them.
-crossings:
+crossings: gds
 	@mkdir -p build
 	$(SIGNOFF) run crossings/atril_crossings.toml -v > build/crossings.txt; \
 	  status=$$?; cat build/crossings.txt; exit $$status

@@ -13,18 +13,20 @@
 * Off-state leakage at V_sg = 0, V_sd = 0.55 V is 2.8 pA/um at tt, 0.006 pA/um at ss_cold and
 * 1.61 nA/um at ff_hot. That is 3.9 uA for the device at ff_hot, and four times it (15.7 uA) stays
 * below the divider current.
-xpass out gate vin vin sky130_fd_pr__pfet_01v8 w=2432 l=0.15 nf=608 ad=352.64 as=353.8 pd=2608.32 ps=2616.9
+* Drawn as eight rows of 76 fingers, sources outermost, with a shorted dummy finger at each row end.
+xpass out gate vin vin sky130_fd_pr__pfet_01v8 w=2432 l=0.15 nf=608 ad=352.64 as=361.92 pd=2608.32 ps=2676.96
 
 * OUTPUT DIVIDER
 * Seven equal 10 kohm units carry 20 uA at 1.4 V and set fb to 6/7 of out. The 1.41 um width
-* keeps the unit mismatch small, and 42.2 um of length gives 10.0 kohm at tt.
-xrtop out fb vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrbot1 fb n1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrbot2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrbot3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrbot4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrbot5 n4 n5 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrbot6 n5 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* keeps the unit mismatch small, and 42.2 um of length gives 10.0 kohm at tt. The units are
+* interdigitated with xrtop in the middle, and out is taken at the out pin.
+xrtop out fb vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrbot1 fb n1 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrbot2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrbot3 n2 n3 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrbot4 n3 n4 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrbot5 n4 n5 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrbot6 n5 vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
 * PASS-OFF SWITCH
 * 32 um gives 130 ohm at ss_cold, 1.65 V, and even fingers keep its drain small on the gate node
@@ -32,9 +34,4 @@ xoff gate pass_offb vin vin sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=
 * near-minimum inverter, since it drives only the switch gate
 xinvp pass_offb pass_off vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn pass_offb pass_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE ESTIMATE
-* gate bus across the finger array, and fb out to the error amplifier and the mux
-cgatewire gate vss 80f
-cfbwire fb vss 20f
 .ends atril_pass
