@@ -104,11 +104,11 @@ xmcp vcasp vcasp vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * The p pair is short because pfet_01v8 at L = 0.5 um and more needs 1.0 to 1.15 V
 * of V_sg at ss_cold, which would leave a dead band between the pairs at 1.65 V.
 xmtn tn vbnq vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ n unit, 2.5 uA tail
-xmn1 a2 inp tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps V_gs low
-xmn2 a1 sense tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmn1
+xmn1 a2 inp tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps V_gs low
+xmn2 a1 sense tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmn1
 xmtp tp vbp vin vin sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ p unit, 2.5 uA tail
-xmp1 b2 inp tp tp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well at the source, 0.77 V V_sg at ss_cold
-xmp2 b1 sense tp tp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmp1
+xmp1 b2 inp tp tp sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well at the source, 0.77 V V_sg at ss_cold
+xmp2 b1 sense tp tp sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmp1
 
 * FOLDED CASCODE
 * Two n units on each side sink 5 uA, twice the p tail, so neither side starves.
@@ -131,8 +131,8 @@ xmsink atb vbno vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=2
 * The Miller capacitor is two pfet capacitors in anti-parallel. Each is in accumulation
 * for one sign of atb - o2, which keeps 1.7 to 2.3 pF over the whole output swing.
 xrz o2 cz vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm at tt, left-half-plane zero near the crossover
-xcc1 cz atb cz cz sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 250 um2, sized with xrz for the phase margin
-xcc2 atb cz atb atb sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ mirror image of xcc1
+xcc1 cz atb cz cz sky130_fd_pr__pfet_01v8 w=25 l=10 nf=2 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 250 um2, sized with xrz for the phase margin
+xcc2 atb cz atb atb sky130_fd_pr__pfet_01v8 w=25 l=10 nf=2 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ mirror image of xcc1
 
 * FEEDBACK
 * The input gates sense atb through a resistor, which keeps the pad off the gates.

@@ -9,7 +9,7 @@ cerrvin err vin 0.2f
 cerrgate err gate 0.2f
 
 * PASS GATE
-cgate gate vss 20f $ summing output to the pass device's gate bus
+cgate gate vss 20f $ summing output to the pass cell's gate pin; the grid inside is extracted
 
 * REFERENCES
 cvcm vcm vss 30f $ to the summing divider and the mux
