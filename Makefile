@@ -58,8 +58,14 @@ figures: $(VENV)/.installed gds
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when all are done.
+# The whole regulator's function runs take about 25 minutes and the block configurations fit
+# in beside them.
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	  for config in $(CONFIGS); do cat build/signoff.$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -91,20 +97,23 @@ ripple: $(VENV)/.installed gds
 	@$(PYTHON) model/ripple.py build/ripple --figure doc/figures/ripple.png > build/ripple/summary.txt; \
 	  status=$$?; cat build/ripple/summary.txt; exit $$status
 
-# Curves of the datasheet from the extracted core at each corner; RUN names the run on every figure.
+# Curves of the datasheet from the extracted regulator at each corner; RUN names the run on every
+# figure. The corners run side by side, since each takes one function run of about 25 minutes.
 RUN ?= commit $(shell git rev-parse --short HEAD)
 datasheet: $(VENV)/.installed gds treg
-	@rm -rf build/datasheet
-	@for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) ffoff --corner $$corner --samples 0 --at vdd=1.75 --at esr=0.01 \
-	    --out build/datasheet/ffoff/$$corner | grep -E "^ffoff [^:]*: [a-z0-9_]+=" || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/datasheet/noise/$$corner \
-	    | grep -E "^noise [^:]*: [a-z0-9_]+=" || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner --at esr=0.01 --out build/datasheet/step/$$corner \
-	    | grep -E "^step [^:]*: [a-z0-9_]+=" || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) function --corner $$corner --out build/datasheet/function/$$corner \
-	    | grep -E "^function [^:]*: [a-z0-9_]+=" || exit 1; \
-	done
+	@rm -rf build/datasheet build/datasheet.*.log
+	@pids=""; for corner in tt ss_cold ff_hot; do \
+	  ( $(SIGNOFF) sim $(CONFIG) ffoff --corner $$corner --samples 0 --at vdd=1.75 --at esr=0.01 \
+	      --out build/datasheet/ffoff/$$corner | grep -E "^ffoff [^:]*: [a-z0-9_]+=" && \
+	    $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/datasheet/noise/$$corner \
+	      | grep -E "^noise [^:]*: [a-z0-9_]+=" && \
+	    $(SIGNOFF) sim $(CONFIG) step --corner $$corner --at esr=0.01 --out build/datasheet/step/$$corner \
+	      | grep -E "^step [^:]*: [a-z0-9_]+=" && \
+	    $(SIGNOFF) sim $(CONFIG) function --corner $$corner --out build/datasheet/function/$$corner \
+	      | grep -E "^function [^:]*: [a-z0-9_]+=" ) > build/datasheet.$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	  cat build/datasheet.*.log; exit $$status
 	$(PYTHON) scripts/datasheet_figures.py build/datasheet doc/figures --run "$(RUN)"
 
 # Output noise at 10 mA by contributor, on the schematic (extraction renames the devices)

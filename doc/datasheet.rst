@@ -12,9 +12,9 @@ The IP contains the error amplifier (atril_ea), the summing amplifier (atril_ff)
 (atril_bias), the pass device with its divider (atril_pass), the test buffer (atril_tbuf) and a
 serial test register (atril_treg). The reference and the output capacitor are outside it.
 
-Every figure below says where it comes from: the extracted core (atril_ea, atril_ff and atril_bias
-drawn and extracted by Magic with wiring capacitance, the pass device and the test buffer from
-their schematics), the schematic, or the behavioural model.
+Every figure below says where it comes from: the extracted regulator (all five blocks drawn and
+extracted by Magic with wiring capacitance, the wires between them estimated at the top level), the
+schematic, or the behavioural model.
 
 Pins
 ----
@@ -135,13 +135,12 @@ The table gives every row of the specification and of the project's own design t
 worst figure at each corner over the row's loads, inputs and ESR ends. A blank cell is a corner
 that the row does not run at: the specification states those rows at the typical corner, or the
 bench is digital, or the row is a mismatch run at the corner that it names. All figures come from
-the sign-off run of commit 940d4fb (``signoff run signoff/atril.toml``) on the extracted core;
-signoff labels them "met on the schematic" because the pass device and the test buffer are not
-drawn. The register rows come from Icarus and the stock OpenROAD flow in the same run.
+the sign-off run of commit c47785c (``signoff run signoff/atril.toml``) on the extracted
+regulator. The register rows come from Icarus and the stock OpenROAD flow in the same run.
 
 .. include:: datasheet_rows.rst
 
-The supply ripple at err (0.36 to 0.73% over every corner, input and load, against the 0.2% design
+The supply ripple at err (0.30 to 0.70% over every corner, input and load, against the 0.2% design
 target) is the one row missed. It is a design target of the error amplifier, not a row of the
 specification, and the PSR rows that it serves hold with 7 dB (10 kHz) and 15 dB (1 MHz) to spare.
 The attempts to meet it are recorded in the design failures and on the pending list.
@@ -243,7 +242,7 @@ at ff_hot, where no row applies).
 Mismatch
 --------
 
-Ten fixed-seed samples on the extracted core, from the same sign-off run:
+Ten fixed-seed samples on the extracted regulator, from the same sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +252,10 @@ Ten fixed-seed samples on the extracted core, from the same sign-off run:
      - Worst
      - Limit
    * - PSR at 1 MHz, 20 mA, 1.75 V, 200 mohm, tt
-     - -63.6 dB
+     - -63.8 dB
      - at most -40 dB
    * - Feed-forward screen, 20 mA, both ESR ends, tt
-     - 14.3 dB
+     - 14.7 dB
      - at least 12 dB
    * - Bias current after a 1 us and a 100 us ramp, ss_cold
      - 6.65 uA
@@ -451,43 +450,34 @@ slow corner (ss, -40 C, 1.60 V, the nearest view below vin's 1.65 V floor) and t
    * - Cell area
      - 1266 um2 in a 70 um by 70 um die
 
-Drawn core
-----------
+Layout
+------
 
 .. image:: figures/core.png
 
-atril_ea, atril_ff and atril_bias are drawn by layout/atril_core.py (``make gds``). Each passes
-DRC in KLayout and Magic with no error and matches its schematic in LVS in its own configuration
-of kind analog (sign-off run of commit 31c33ee; the layout has not changed since).
+All five blocks are drawn, each by its own gdstk script under layout/ over one primitives module
+(``make gds``). Each passes DRC in KLayout and Magic with no error and matches its schematic in
+LVS in its own configuration of kind analog, where its row holds on the extraction. The top level
+only wires the blocks and stays a schematic, with the wires between blocks estimated in
+ip/atril_wires.spice.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 20 16 20
+BLOCKTABLE
 
-   * - Cell
-     - Row on its extraction
-     - Area
-     - Extracted wiring
-   * - atril_ea
-     - loop phase margin 66.5 deg
-     - 2,767 um2
-     - 264 fF
-   * - atril_ff
-     - summing pole 5.79 MHz
-     - 3,294 um2
-     - 222 fF
-   * - atril_bias
-     - bias current 7.31 uA
-     - 37,170 um2
-     - 2,755 fF
+The pass device is eight rows of 76 fingers with a shorted dummy at each row end. Its vin and out
+currents are collected by met2 straps over each row and met3 combs with 4 um buses, sized by the
+kit's DC current-density rule for 20 mA at 85 C. Its gate bars are taken at both ends of every row
+to met2 gate columns, which add 198 fF to the gate, and the divider's top is taken at the out pin,
+where the load connects. The test buffer places its four transmission gates in columns separated
+by vss posts, with err (n1) and the pass gate (n2) at opposite ends, and the extraction shows no
+capacitance between n1, n2 and atb.
 
 Open items
 ----------
 
 The pending list (signoff/pending) holds what is not met:
 
-* The error amplifier's supply ripple at 1 MHz, 0.36 to 0.73% on the extracted core against its
-  0.2% design target, after the attempts in the design failures.
+* The error amplifier's supply ripple at 1 MHz, 0.30 to 0.70% on the extracted regulator against
+  its 0.2% design target, after the attempts in the design failures.
 * The stretch noise row, 35.9 to 43.7 uVrms against 35 uVrms.
 * Regulation margin: 0.91% at ff_hot against the 1% row.
 * The feed-forward screen at the crossings of fast silicon and 85 C, and the crossings not yet

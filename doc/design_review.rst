@@ -15,6 +15,13 @@ in brackets; "crossings run" is ``make crossings``. Rows DR14 and DR16 to DR21 a
 commit 31c33ee. Rows DR22 and DR23 come from the sign-off run of commit 940d4fb, also on the
 extracted core.
 
+A third round was held on the plan for the whole regulator drawn and for the work after it. It
+added DR24 to DR33. DR31 and DR33 belong to drawing the pass device and the test buffer and are
+entered below. DR24 to DR30 and DR32 review the loop gain, the feed-forward trim and the on-chip
+reference, which are not built yet, and get their rows with that work. DR34 and DR35 are the
+project's own. Rows DR31 to DR35 come from commit c47785c, on which all five blocks are drawn and
+extracted.
+
 Findings
 --------
 
@@ -52,7 +59,8 @@ Findings
      - Sign-off row ff_pole (loop bench ffpole_mhz) at every corner; the extracted atril_ff
        comes with the drawn core.
      - 5.69 MHz at ss_cold, 6.15 MHz at tt. The pass device came out at 2.43 mm (2.7 pF of
-       gate), so R_L is 10.6 kohm and the tail 180 uA. Extracted run: pending.
+       gate), so R_L is 10.6 kohm and the tail 180 uA. With all five blocks extracted (sign-off
+       run of c47785c) it reads 5.56 MHz at ss_cold and 6.02 MHz at tt.
    * - DR3
      - high
      - At 10 kHz PSR is about r/(beta A_EA A_s); -50 dB needs the residue r at or below 0.1
@@ -191,7 +199,9 @@ Findings
      - ff_pole and loop_stability at every corner, extracted.
      - Sign-off run of 31c33ee with the three blocks extracted and err, gate, vcm and the bias
        lines estimated at the top (ip/atril_wires.spice): ff_pole 5.79 MHz, loop margin
-       66.5 deg, both at ss_cold.
+       66.5 deg, both at ss_cold. With the pass device and the test buffer drawn as well, their
+       estimates (80 fF on the gate, 20 fF on fb) are gone and the run of c47785c reads 5.56 MHz
+       and 66.1 deg.
    * - DR18
      - medium
      - R_L and R_B drawn unlike each other drift apart with the resistor corner, so A_s leaves its
@@ -252,6 +262,53 @@ Findings
        own row model_ffoff.
      - model_agreement 0.000 to 0.003 dB at every corner and input. model_ffoff reads 15.9 dB,
        and fault_rf1_half_model brings it to 4.5 dB, so the fault fails the model's row.
+   * - DR31
+     - medium
+     - ff_pole is 5.79 MHz at ss_cold against 5 MHz with about 2.8 pF on the gate. More than
+       about 0.3 pF of drawn gate wiring in the pass device takes it under 5.2 MHz.
+     - The gate bars are taken at both ends of each row to two met2 gate columns, joined below
+       the array. The gate's extracted capacitance was read before the rest of the cell was
+       wired.
+     - ff_pole and loop_stability at every corner with atril_pass extracted.
+     - The gate grid read 186 fF before the switch, inverter and divider were drawn and 198 fF in
+       the finished cell (135 fF to vin, 53 fF to out). Sign-off run of c47785c: ff_pole
+       5.56 MHz at ss_cold (6.02 at tt, 6.72 at ff_hot), loop_stability 66.1 deg at worst
+       (ss_cold, 20 mA, 10 mohm).
+   * - DR33
+     - low
+     - Review benches that read devices by name (ffdev, passop, mode, biasop) were listed in
+       signoff/atril.toml. With every block drawn, any row that ran one there would read a
+       renumbered device.
+     - The review benches run in their own configuration, review/atril_review.toml, on the
+       schematic (``make review``). No CI configuration lists them.
+     - ``make review``; the benches of every CI configuration read node voltages only.
+     - ``make review`` on commit c47785c ran all 15 review runs on the schematic. Of the decks
+       that CI configurations list, none reads a device figure (``@``). They read ports and the
+       labelled inner nets err, gate, vcm, s1, s2, tail and sense, and no bench failed on a probe
+       in the sign-off run of c47785c.
+   * - DR34
+     - medium
+     - The pass device's 20 mA flows through its vin and out straps. A drop between the point
+       where the divider senses out and the point where the load draws current lies outside the
+       loop and adds to the output error.
+     - The divider's top is taken at the labelled out pin, where the load connects, so the drop
+       along the straps lies inside the loop and only costs headroom. Straps and vias are sized
+       by the kit's DC current-density rule.
+     - reg at every corner on the extracted regulator, and one reg run at ss_cold with the pass
+       device's wire resistance extracted.
+     - Regulation 0.668% at tt, 0.560% at ss_cold, 0.912% at ff_hot (sign-off run of c47785c,
+       capacitance only). With the pass device extracted with wire resistance (11,674 resistors)
+       at ss_cold it reads 0.577%, so the straps cost 0.017 points. That run took 28 minutes
+       for four operating points, which is why CI extracts capacitance only.
+   * - DR35
+     - high
+     - With the pass device's 608 fingers and the test buffer extracted, the regulator has 1,201
+       devices against about 500 before, and the long transients slow down with them.
+     - The sign-off configurations run side by side, as do the datasheet's corners.
+     - The time of the whole .ci/run on a clean clone.
+     - One extracted function run at tt takes 12 min 43 s alone (about 3 minutes with the pass
+       device and buffer as schematics). ``signoff run signoff/atril.toml`` on c47785c took
+       39 min on 8 cores. The whole .ci/run on a clean clone: CI_TIME.
 
 Checks that found nothing
 -------------------------

@@ -244,3 +244,32 @@ passed on as a low level, and the register ignored every frame.
 
 * Fix: the bench's rst_n starts high for 1 ns and then falls, so the reset takes effect. The
   register itself needs no change: on silicon the power-on reset pulses rst_n.
+
+Drawing the pass device
+-----------------------
+
+* Rows of 76 fingers are about 35 um long. With well taps only at the row ends, the middle of each
+  row was more than 15 um from an n-tap and Magic reported LU.3. The nwell now has a tap ring with
+  strips below the array, between rows 3 and 4 and above it.
+* Abutting tap strips left met1 0.12 um apart at their joints, because every tap strip insets its
+  met1 by 0.06 um. Each joint now has a met1 patch, and the strips abut instead of overlapping so
+  that their contacts stay on one pitch.
+* The gate grid's capacitance had to be read before the rest was wired, but an extraction is
+  written only when LVS matches. The fingers, the gate grid, the straps and the combs were drawn
+  first and extracted against a one-device netlist, which read 186 fF on the gate. The finished
+  cell reads 198 fF, of which about 110 fF is the gate bars and poly beyond the diffusion and about
+  76 fF the coupling over the diffusion. Narrower straps changed it by less than 2 fF.
+* The regulation bench includes only the top level, so the pass device's first configuration,
+  which listed four cells, had no test buffer and ngspice stopped on an unknown subcircuit. Every
+  configuration that runs the whole regulator now lists all five cells with their layouts.
+
+Drawing the test buffer
+-----------------------
+
+* A tap strip 0.45 um above a channel's last track left a 0.2 um notch between two via2 pads on
+  the met3 spine that joins them (met3.2). Every tap strip now sits 0.6 um above the last track.
+* The far end of each 20.9 um Miller capacitor was more than 15 um from its well's only tap
+  (LU.3). Each capacitor well now has a tap at both ends.
+* The input pairs are drawn as four 10 um fingers and the Miller capacitors as two 12.5 um
+  fingers, while the netlist first gave each as one device. The kit's models are binned by finger
+  width, as the bias drawing showed, so the netlist now carries the drawn nf for each of them.

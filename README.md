@@ -33,26 +33,26 @@ The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb
 
 ## Results
 
-All figures come from one run of `signoff run signoff/atril.toml` on commit 940d4fb, with atril_ea, atril_ff and atril_bias drawn (`make gds`) and extracted by Magic with wiring capacitance. The pass device and the test buffer are not drawn and run from their schematics, so signoff labels the whole-regulator rows "met on the schematic" although the three drawn blocks in them are extracted. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
+All figures come from one run of `signoff run signoff/atril.toml` on commit c47785c, with all five blocks drawn (`make gds`) and extracted by Magic with wiring capacitance, so every whole-regulator row runs on the extracted regulator. Only the wires between the blocks are estimates (ip/atril_wires.spice), since the top level is a schematic. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -62.8 dB | -55.1 dB (ff_hot, 20 mA, 1.75 V) | met |
-| PSR at 10 kHz, same conditions | at most -50 dB | -66.5 dB | -57.1 dB (ff_hot, 1 mA, 1.75 V) | met |
-| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -63.6 dB | -63.6 dB | met |
-| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 15.6 dB | 15.6 dB | met |
+| PSR at 1 MHz, 1 to 20 mA, 1.75 to 1.95 V | at most -40 dB | -63.1 dB | -55.2 dB (ff_hot, 20 mA, 1.75 V) | met |
+| PSR at 10 kHz, same conditions | at most -50 dB | -66.5 dB | -57.0 dB (ff_hot, 1 mA, 1.75 V) | met |
+| PSR at 1 MHz over mismatch, 10 samples | at most -40 dB | -63.8 dB | -63.8 dB | met |
+| PSR worsens with feed-forward off, 1 MHz, 20 mA | at least 12 dB | 16.1 dB | 16.1 dB | met |
 | Output noise, 10 Hz to 100 kHz, 10 mA | at most 60 uVrms | 39.1 uVrms | 43.7 uVrms (ff_hot) | met |
 | Regulation, 1.65 V and 20 mA against no load at 1.8 V | at most 1% | 0.67% | 0.91% (ff_hot) | met |
 | No-load output at 1.65 and 1.95 V | at most 1% | 0.002% | 0.045% (ff_hot) | met |
 | Excursion, 1 to 20 mA step in 100 ns | at most 30 mV | 4.4 mV | 5.5 mV (ff_hot) | met |
 | Quiescent current, no load, test buffer off | at most 300 uA | 270 uA | | met |
-| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -71.4 dB | | met |
+| Whole regulator from a supply ramp, 1 MHz ripple at the output | at most -40 dB | -70.5 dB | | met |
 | Whole regulator from a supply ramp, output against 1.4 V at 10 mA | at most 2% | 0.17% | 0.80% (ff_hot) | met |
-| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 67.1 deg | 66.5 deg (ss_cold) | met |
-| Summing amplifier pole, 20 mA | at least 5 MHz | 6.28 MHz | 5.79 MHz (ss_cold) | met |
-| Test buffer phase margin (schematic) | at least 45 deg | 73.7 deg | 67.4 deg (ff_hot) | met |
+| Loop phase margin, 0 to 20 mA, both ESR ends | at least 45 deg | 66.6 deg | 66.1 deg (ss_cold) | met |
+| Summing amplifier pole, 20 mA | at least 5 MHz | 6.02 MHz | 5.56 MHz (ss_cold) | met |
+| Test buffer phase margin | at least 45 deg | 71.6 deg | 65.1 deg (ff_hot) | met |
 | Bias current after 1 us and 100 us supply ramps | at least 5 uA | 10.6 uA | 7.31 uA (ss_cold) | met |
-| Stretch: PSR at 1 MHz | at most -50 dB | -62.8 dB | -55.1 dB | met |
+| Stretch: PSR at 1 MHz | at most -50 dB | -63.1 dB | -55.2 dB | met |
 | Stretch: output noise | at most 35 uVrms | 39.1 uVrms | 43.7 uVrms | missed |
 | Model PSR at 1 MHz and 20 mA against the transistors, 1.75 and 1.95 V | within 3 dB | 0.000 dB | 0.003 dB (ss_cold, 1.75 V) | met |
 | Test register's self-checking bench (Icarus), failures | 0 | 0 | | met |
@@ -61,34 +61,30 @@ All figures come from one run of `signoff run signoff/atril.toml` on commit 940d
 | Register: worst setup slack, slow and fast corners, 5% derate | at least 0 | 14.71 ns | | met |
 | Register: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.214 ns | | met |
 
-Each drawn block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml), in which the three drawn blocks pass DRC in KLayout and Magic with no error and match in LVS, and the block's row holds on the extraction. Their run on commit 31c33ee gave the figures below; the drawn cells have not changed since:
+Each block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml, atril_pass.toml, atril_tbuf.toml), in which it passes DRC in KLayout and Magic with no error, matches its schematic in LVS, and holds its row on the extraction. The figures below come from their runs on commit BLOCKRUN:
 
-| Block | Row | Worst | Area | Extracted wiring |
-|---|---|---|---|---|
-| atril_ea | loop phase margin | 66.5 deg (ss_cold, 20 mA) | 2,767 um2 | 264 fF |
-| atril_ff | summing amplifier pole | 5.79 MHz (ss_cold) | 3,294 um2 | 222 fF |
-| atril_bias | bias current after a supply ramp | 7.31 uA (ss_cold, 1 us) | 37,170 um2 | 2,755 fF |
+BLOCKTABLE
 
-Regulation has 9% of margin at ff_hot, which is still thin. What was tried to widen it is recorded under "Regulation margin" in the design failures.
+Regulation has 9% of margin at ff_hot, which is still thin. What was tried to widen it is recorded under "Regulation margin" in the design failures. The divider senses out at the out pin, where the load connects, so the drop along the pass device's straps lies inside the loop. With the pass device's wire resistance extracted as well, regulation at ss_cold moves from 0.560% to 0.577% (one run outside CI, design review DR34).
 
 The configuration also holds the project's own rows. Every one is met in the same run except the error amplifier's supply ripple, which is on the pending list:
 
 | Own row | Limit | Worst |
 |---|---|---|
-| Error amplifier gain, every corner | 15 to 19 | 17.04 to 17.35 |
-| Error amplifier output pole | at least 3 MHz | 6.41 MHz (ss_cold) |
-| Supply ripple at err at 1 MHz, 1.65 to 1.95 V, 1 to 20 mA | at most 0.2% | 0.36% to 0.73% (0.73% at ss_cold, 20 mA, 1.65 V), missed |
+| Error amplifier gain, every corner | 15 to 19 | 17.04 to 17.34 |
+| Error amplifier output pole | at least 3 MHz | 6.40 MHz (ss_cold) |
+| Supply ripple at err at 1 MHz, 1.65 to 1.95 V, 1 to 20 mA | at most 0.2% | 0.30% to 0.70% (0.70% at ss_cold, 20 mA, 1.65 V), missed |
 | vcm ripple at 1 MHz and 10 kHz | at most 0.5% | 0.31% (ss_cold, 1 MHz) |
 | Summing gain and swing | 3 to 4.5; 1.2 | 3.19; 1.32 (ss_cold) |
-| Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 14.3 dB |
+| Feed-forward screen over 10 mismatch samples, tt | at least 12 dB | 14.7 dB |
 | Bias start-up over 10 mismatch samples, ss_cold, both ramps | at least 5 uA | 6.65 uA |
 | No-load output at 1.8 V against 1.4 V over 10 mismatch samples, tt | within 2% | 0.78% |
-| 1 MHz ripple of the whole regulator from a supply ramp, every corner | at most -40 dB | -59.9 dB (ff_hot) |
-| Screen through the test register: 1 MHz ripple with feed-forward off against on in one transient, tt | at least 12 dB | 19.2 dB |
-| The model's prediction of the screen, 1 MHz, 20 mA, tt | at least 12 dB | 15.9 dB |
+| 1 MHz ripple of the whole regulator from a supply ramp, every corner | at most -40 dB | -60.3 dB (ff_hot) |
+| Screen through the test register: 1 MHz ripple with feed-forward off against on in one transient, tt | at least 12 dB | 18.2 dB |
+| The model's prediction of the screen, 1 MHz, 20 mA, tt | at least 12 dB | 16.4 dB |
 | res_high_po noise against 4kTR | 0.9 to 1.1 | 1.00 |
 
-Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (4.0 dB) and the model's own row (4.5 dB), and the register reset with ff_off set fails the register's bench (949 failures). A fourth, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
+Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (3.8 dB) and the model's own row (4.3 dB), and the register reset with ff_off set fails the register's bench (949 failures). A fourth, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
 
 ## Behavioural model
 
@@ -96,7 +92,7 @@ model/atril.py describes the regulator by the feed-forward LDO's PSR equation ("
 
 The summing device's saturation margin is a device figure, so it is measured in the review run on the schematic (`make review`, bench ffdev) and is no longer a row of the sign-off run.
 
-The crossings of process, temperature, supply and resistors that the three corners do not reach are recorded in the crossings note under doc. They were run on the schematic netlists, outside CI, with `make crossings`.
+The crossings of process, temperature, supply and resistors that the three corners do not reach are recorded in the crossings note under doc. They were run outside CI with `make crossings`, first on the schematic netlists and again on the extracted regulator.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
@@ -104,10 +100,10 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ```
 make          # the whole regulator's benches at the typical corner, with their results
-make test     # the drawn core, sizing sweeps, the project's tests, sign-off of every configuration, the pending list
+make test     # the drawn blocks, sizing sweeps, the project's tests, sign-off of every configuration, the pending list
 ```
 
-`make datasheet` runs the benches behind the datasheet's curves at each corner on the extracted core and redraws them in doc/figures; `make ripple` runs the model's ripple record and `make noise-parts` the output noise by contributor. `make review` runs the design review's operating-point, error-amplifier and mode benches outside CI and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make gds` writes the drawn core to build/gds, and `make figures` redraws the gm/ID plot and the picture of the drawn core in doc/figures.
+`make datasheet` runs the benches behind the datasheet's curves at each corner on the extracted regulator and redraws them in doc/figures; `make ripple` runs the model's ripple record and `make noise-parts` the output noise by contributor. `make review` runs the design review's operating-point, error-amplifier and mode benches outside CI, on the schematic in their own configuration (review/atril_review.toml), since they read devices by name, and keeps their output in build/review. `make crossings` runs each block's shortest bench at the crossings, also outside CI. `make gds` writes the five drawn blocks to build/gds, and `make figures` redraws the gm/ID plot and the picture of the drawn blocks in doc/figures.
 
 The project needs:
 - ngspice (45 was used) and the SKY130 kit under `$PDK_ROOT` (sky130A);
@@ -121,7 +117,8 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | ip/ | The hand-written SPICE cells, the top level and its wire estimates |
-| layout/ | The gdstk script that draws atril_ea, atril_ff and atril_bias |
+| layout/ | One gdstk script a block, over one primitives module (layout/primitives.py) |
+| review/ | The design review's configuration, which runs on the schematic and never in CI |
 | benches/ | ngspice testbenches, one per bench of the configuration |
 | signoff/ | The sign-off configurations, the locked limits files and the pending list |
 | crossings/ | The configuration of the crossings, which CI never runs |
