@@ -269,12 +269,13 @@ Crossings
 
 Each block's shortest bench was run once at the crossings that the three corners leave out (ss at
 -40 C with low resistors, ff at 85 C and 1.65 V, ff at 85 C with high resistors, tt with high and
-with low resistors), on the schematic netlists of commit 57575c9 (``make crossings``). No block
-stopped working and every PSR, noise, regulation and stability row held. The feed-forward screen,
-which the specification states at the typical corner, falls to 8.1 to 9.4 dB on fast silicon at
-85 C and 1.75 V and to 4.5 to 7.6 dB at 1.65 V, and regulation reads 0.971% at ff with high
-resistors. A tester limit of 12 dB on the screen is therefore good only for parts screened near
-room temperature at 1.8 V. The crossings have not been rerun on the extracted core.
+with low resistors), on the extracted regulator of commit c47785c (``make crossings``) and before
+on the schematic netlists of commit 57575c9. No block stopped working and every PSR, noise,
+regulation and stability row held. Regulation reads 0.942% at ff with high resistors and the gate
+pole 5.07 MHz there. The feed-forward screen, which the specification states at the typical
+corner, holds with 12.4 to 17.3 dB at tt with either resistor corner but falls to 6.8 to 7.7 dB
+on fast silicon at 85 C and 1.75 V and to 4.0 to 6.9 dB at 1.65 V. A tester limit of 12 dB on the
+screen is therefore good only for parts screened near room temperature at 1.8 V.
 
 Behavioural model
 -----------------
@@ -461,7 +462,37 @@ LVS in its own configuration of kind analog, where its row holds on the extracti
 only wires the blocks and stays a schematic, with the wires between blocks estimated in
 ip/atril_wires.spice.
 
-BLOCKTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 14 20
+
+   * - Cell
+     - Row on its extraction
+     - Area
+     - Extracted wiring
+   * - atril_ea
+     - loop phase margin 66.1 deg
+     - 2,767 um2
+     - 264 fF
+   * - atril_ff
+     - summing pole 5.56 MHz
+     - 3,294 um2
+     - 222 fF
+   * - atril_bias
+     - bias current 7.31 uA
+     - 37,170 um2
+     - 2,755 fF
+   * - atril_pass
+     - regulation 0.91%
+     - 3,323 um2
+     - 995 fF
+   * - atril_tbuf
+     - buffer phase margin 65.1 deg
+     - 8,269 um2
+     - 1,016 fF
+
+The rows are the worst over the three corners, from the runs of each block's own configuration
+on commit c47785c (atril_tbuf) and 07908b4 (the others, with the same circuits and layout).
 
 The pass device is eight rows of 76 fingers with a shorted dummy at each row end. Its vin and out
 currents are collected by met2 straps over each row and met3 combs with 4 um buses, sized by the
@@ -478,7 +509,6 @@ The pending list (signoff/pending) holds what is not met:
 
 * The error amplifier's supply ripple at 1 MHz, 0.30 to 0.70% on the extracted regulator against
   its 0.2% design target, after the attempts in the design failures.
-* The stretch noise row, 35.9 to 43.7 uVrms against 35 uVrms.
+* The stretch noise row, 36.0 to 43.7 uVrms against 35 uVrms.
 * Regulation margin: 0.91% at ff_hot against the 1% row.
-* The feed-forward screen at the crossings of fast silicon and 85 C, and the crossings not yet
-  rerun on the extracted core.
+* The feed-forward screen at the crossings of fast silicon and 85 C and at 1.65 V input.

@@ -211,8 +211,10 @@ Findings
      - On the schematic A_s stays 3.15 to 3.65 and every PSR row holds (worst -57.3 dB at 1 MHz,
        -57.0 dB at 10 kHz). The screen reads 22.2 and 26.5 dB at tt with resistors low and
        high, but falls to 8.1 to 9.4 dB at 85 C on fast silicon at 1.75 V, which is listed.
-       R_L and R_B are now units of one 1p41 unit (9 and 5). Crossings not rerun on the
-       extracted core.
+       R_L and R_B are now units of one 1p41 unit (9 and 5). Crossings on the extracted
+       regulator (c47785c): A_s 3.24 to 3.72, PSR at worst -55.2 dB at 1 MHz and -57.0 dB at
+       10 kHz, the screen 14.7 and 17.3 dB at tt with resistors low and high, 6.8 to 7.7 dB on
+       fast silicon at 85 C and 1.75 V, which is listed.
    * - DR19
      - medium
      - A circuit fault patched in the schematic alone fails LVS first.

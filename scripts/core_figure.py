@@ -17,7 +17,7 @@ LAYERS = [  # drawn from the bottom up
     ((69, 20), "met2", "#9b59b6"),
     ((70, 20), "met3", "#e69138"),
 ]
-GAP = 20.0
+GAP = 40.0
 
 
 def main():
@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--out", default="doc/figures/core.png")
     args = parser.parse_args()
 
-    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    fig, ax = plt.subplots(figsize=(9, 5), dpi=100)
     x = 0.0
     for name in CELLS:
         cell = gdstk.read_gds(f"{args.gds}/{name}.gds").top_level()[0]

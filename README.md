@@ -61,9 +61,15 @@ All figures come from one run of `signoff run signoff/atril.toml` on commit c477
 | Register: worst setup slack, slow and fast corners, 5% derate | at least 0 | 14.71 ns | | met |
 | Register: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.214 ns | | met |
 
-Each block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml, atril_pass.toml, atril_tbuf.toml), in which it passes DRC in KLayout and Magic with no error, matches its schematic in LVS, and holds its row on the extraction. The figures below come from their runs on commit BLOCKRUN:
+Each block also has its own configuration of kind analog (signoff/atril_ea.toml, atril_ff.toml, atril_bias.toml, atril_pass.toml, atril_tbuf.toml), in which it passes DRC in KLayout and Magic with no error, matches its schematic in LVS, and holds its row on the extraction. The figures below come from their runs on commit c47785c (atril_tbuf) and 07908b4 (the other four, with the same circuits and layout). The layout of atril_ea, atril_ff and atril_bias is the same as before it was split into one file a block, shape for shape on the GDS, so their DRC, LVS and extraction did not change:
 
-BLOCKTABLE
+| Block | Row | Worst | Area | Extracted wiring |
+|---|---|---|---|---|
+| atril_ea | loop phase margin | 66.1 deg (ss_cold, 20 mA) | 2,767 um2 | 264 fF |
+| atril_ff | summing amplifier pole | 5.56 MHz (ss_cold) | 3,294 um2 | 222 fF |
+| atril_bias | bias current after a supply ramp | 7.31 uA (ss_cold, 1 us) | 37,170 um2 | 2,755 fF |
+| atril_pass | regulation | 0.91% (ff_hot) | 3,323 um2 | 995 fF, of which 198 fF on the gate |
+| atril_tbuf | test buffer phase margin | 65.1 deg (ff_hot) | 8,269 um2 | 1,016 fF |
 
 Regulation has 9% of margin at ff_hot, which is still thin. What was tried to widen it is recorded under "Regulation margin" in the design failures. The divider senses out at the out pin, where the load connects, so the drop along the pass device's straps lies inside the loop. With the pass device's wire resistance extracted as well, regulation at ss_cold moves from 0.560% to 0.577% (one run outside CI, design review DR34).
 
