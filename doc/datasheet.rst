@@ -151,8 +151,9 @@ Supply rejection
 .. image:: figures/psr.png
 
 PSR against frequency at 1.75 V input, 20 mA and 10 mohm ESR, with the feed-forward path on and
-off, on the extracted core (``make datasheet`` from commit 940d4fb, bench ffoff). At 1 MHz the
-cancellation gives 13.1 dB at tt at this input (15.6 dB at 1.8 V, the screen row's condition).
+off, on the extracted regulator (``make datasheet`` on commit c47785c, bench ffoff). At 1 MHz the
+cancellation gives 13.4 dB at tt at this input (16.1 dB at 1.8 V, the screen row's condition),
+17.1 dB at ss_cold and 6.9 dB at ff_hot.
 The fast, hot corner gains least, because g_ds/g_m of the pass device rises to 0.21 there while
 the feed-forward gain k stays near 0.14, which the design centres on the typical corner.
 
@@ -161,9 +162,11 @@ Noise
 
 .. image:: figures/noise.png
 
-Output noise density at 10 mA on the extracted core (``make datasheet``, bench noise). The
-breakdown below comes from .noise on the schematic (``make noise-parts``), because extraction
-renames the devices. The schematic's totals are within 0.2 uVrms of the extracted core's.
+Output noise density at 10 mA on the extracted regulator (``make datasheet`` on commit c47785c,
+bench noise). The breakdown below comes from .noise on the schematic (``make noise-parts`` on
+commit 152a318, whose circuits are those of c47785c), because extraction renames the devices.
+The schematic's totals are within 0.1 uVrms of the extracted regulator's (39.1, 36.0 and
+43.7 uVrms).
 
 .. list-table::
    :header-rows: 1
@@ -222,21 +225,22 @@ Load step and start-up
 
 .. image:: figures/step.png
 
-Output for a 1 to 20 mA step and back with 100 ns edges, 10 mohm ESR, on the extracted core
-(``make datasheet``, bench step). The worst excursion over both ESR ends is 5.5 mV (ff_hot)
+Output for a 1 to 20 mA step and back with 100 ns edges, 10 mohm ESR, on the extracted regulator
+(``make datasheet`` on commit c47785c, bench step). The worst excursion over both ESR ends is 5.5 mV (ff_hot)
 against 30 mV.
 
 .. image:: figures/startup.png
 
-The function bench on the extracted core (``make datasheet``, bench function): the input ramps to
+The function bench on the extracted regulator (``make datasheet`` on commit c47785c, bench
+function): the input ramps to
 its corner's value in 10 us with 20 mV of 1 MHz ripple, rst_n is released at 11 us, and the test
 register then takes four frames at 60, 75, 81 and 84 us (feed-forward off, normal, pass device off,
-normal). The output comes within 2% of 1.4 V at 21.7 us at tt, 43.0 us at ss_cold and 16.8 us at
+normal). The output comes within 2% of 1.4 V at 21.7 us at tt, 43.2 us at ss_cold and 16.8 us at
 ff_hot, without overshoot, as the bias starts and the summing tail comes up through its RC. After
-the pass device is turned on again it is back within 2% in 7.5 us at tt, 13.5 us at ss_cold and
-4.5 us at ff_hot, having fallen to 1.32, 1.28 and 1.35 V, because the tail restarts through the
-same RC. The 1 MHz ripple at the output reads -71.4 dB at tt with the feed-forward on and
--52.2 dB with it off, a screen of 19.2 dB taken through the register (12.5 dB at ss_cold and 8.4 dB
+the pass device is turned on again it is back within 2% in 7.5 us at tt, 13.6 us at ss_cold and
+4.5 us at ff_hot, having fallen to 1.32, 1.27 and 1.35 V, because the tail restarts through the
+same RC. The 1 MHz ripple at the output reads -70.5 dB at tt with the feed-forward on and
+-52.3 dB with it off, a screen of 18.2 dB taken through the register (11.4 dB at ss_cold and 8.7 dB
 at ff_hot, where no row applies).
 
 Mismatch
@@ -379,6 +383,11 @@ value (fault_rf1_half_model) it predicts 4.5 dB, so the fault fails the model's 
 error from no load at 1.8 V to 20 mA at 1.65 V is 0.67% at tt (regulation row 0.67%), 0.59 to
 0.62% at ss_cold (0.56%) and 0.79% at ff_hot (0.91%): the model's forward gain is taken at 20 mA,
 where the summing pair's gain is highest.
+
+The table comes from the run with three blocks drawn. In the sign-off run of commit c47785c, with
+all five blocks drawn and extracted, the model again agrees within 0.000 to 0.003 dB. It reads
+-63.14, -67.06 and -55.22 dB at 1.75 V (tt, ss_cold, ff_hot), predicts a screen of 16.4 dB at tt
+and 1.8 V against 16.1 dB from the ffoff bench, and 4.25 dB with R_F1 at half its value.
 
 At tt, 1.75 V and 20 mA the parameters are g_m 156 mS, g_ds/g_m 0.151, A_s 3.70 with its pole at
 6.3 MHz, alpha 0.051, A_EA 17.5 with its pole at 8.5 MHz, e 0.93% of the input at 1 MHz, c 0.91%,
