@@ -43,7 +43,7 @@ def psr_figure(root, run, path):
                           label=f"{corner}, feed-forward {state}")
     axis.axvline(1e6, color="grey", linewidth=0.5)
     style(axis, "frequency (Hz)", "v(out)/v(in) (dB)")
-    axis.set_title(f"PSR at 1.75 V, 20 mA, 10 mohm ESR; extracted core, {run}", fontsize=8)
+    axis.set_title(f"PSR at 1.75 V, 20 mA, 10 mohm ESR; extracted regulator, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -54,7 +54,7 @@ def noise_figure(root, run, path):
         f, density = columns(one_run(root, "noise", corner, f"{corner}*", "noise_density.txt"), 2)
         axis.loglog(f, density * 1e9, color=COLOURS[corner], linewidth=1, label=corner)
     style(axis, "frequency (Hz)", "output noise (nV/rtHz)")
-    axis.set_title(f"Output noise density at 10 mA; extracted core, {run}", fontsize=8)
+    axis.set_title(f"Output noise density at 10 mA; extracted regulator, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -71,7 +71,7 @@ def step_figure(root, run, path):
     axes[1].set_title("20 to 1 mA in 100 ns", fontsize=8)
     style(axes[0], "time from the edge (us)", "output (mV)")
     style(axes[1], "time from the edge (us)", "")
-    figure.suptitle(f"Load step, 10 mohm ESR; extracted core, {run}", fontsize=8)
+    figure.suptitle(f"Load step, 10 mohm ESR; extracted regulator, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -86,7 +86,7 @@ def startup_figure(root, run, path):
                   label=f"in, {corner}")
     style(axis, "time (us)", "V")
     axis.set_title(f"Start-up from a 10 us supply ramp at 10 mA, then modes set by the test register;"
-                   f"\nextracted core, {run}", fontsize=8)
+                   f"\nextracted regulator, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
