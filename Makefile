@@ -40,14 +40,15 @@ build/treg/atril_treg.vvp: rtl/atril_treg.sv
 	@mkdir -p build/treg
 	iverilog -g2012 -o $@ $<
 
-# The pass device in ip/atril_pass.spice must carry the size that the sweeps choose.
+# The pass device in ip/atril_pass.spice must carry the width, length and finger count that the
+# sweeps choose. Its junction areas are those of the drawn cell, not the sweep's estimate.
 gmid: $(VENV)/.installed
 	@mkdir -p build/gmid
 	@$(PYTHON) scripts/gmid.py --jobs 2 --tables build/gmid > build/gmid/report.txt; \
 	  status=$$?; cat build/gmid/report.txt; exit $$status
-	@size=$$(sed -n 's/^  \(w=[0-9.]* l=[0-9.]* nf=.*\)$$/\1/p' build/gmid/report.txt); \
+	@size=$$(sed -n 's/^  \(w=[0-9.]* l=[0-9.]* nf=[0-9]*\) .*$$/\1/p' build/gmid/report.txt); \
 	  test -n "$$size" || { echo "gmid: no chosen size in the report"; exit 1; }; \
-	  grep -q "^xpass out gate vin vin sky130_fd_pr__pfet_01v8 $$size" ip/atril_pass.spice || \
+	  grep -q "^xpass out gate vin vin sky130_fd_pr__pfet_01v8 $$size " ip/atril_pass.spice || \
 	  { echo "gmid: ip/atril_pass.spice does not carry the chosen size ($$size)"; exit 1; }; \
 	  echo "gmid: ip/atril_pass.spice carries the chosen size"
 

@@ -284,7 +284,7 @@ Findings
      - The review benches run in their own configuration, review/atril_review.toml, on the
        schematic (``make review``). No CI configuration lists them.
      - ``make review``; the benches of every CI configuration read node voltages only.
-     - ``make review`` on commit c47785c ran all 15 review runs on the schematic. Of the decks
+     - ``make review`` on commit edb812c ran all 15 review runs on the schematic. Of the decks
        that CI configurations list, none reads a device figure (``@``). They read ports and the
        labelled inner nets err, gate, vcm, s1, s2, tail and sense, and no bench failed on a probe
        in the sign-off run of c47785c.
