@@ -273,3 +273,14 @@ Drawing the test buffer
 * The input pairs are drawn as four 10 um fingers and the Miller capacitors as two 12.5 um
   fingers, while the netlist first gave each as one device. The kit's models are binned by finger
   width, as the bias drawing showed, so the netlist now carries the drawn nf for each of them.
+
+Size check of the pass device
+-----------------------------
+
+The gm/ID target (``make gmid``) compared the pass device's whole line in the netlist with the
+sweep's chosen size, junction areas included. Once the netlist carried the drawn cell's source area
+(sources outermost in every row, 361.9 um2 against the sweep's 353.8 um2), the check failed
+although width, length and finger count were unchanged.
+
+* Fix: the check holds w, l and nf to the sweep's choice, and the junction areas are those drawn.
+  A netlist with nf=600 still fails it.
