@@ -3,8 +3,8 @@ import sys
 import gdstk
 
 from primitives import (
-    NWELL, MCON, MET1, PSDM, RPM, SD, HEAD, rect, cuts, via, wire, label, mos, fingers, mos_cap,
-    tap, res_block, units, chain_wired, write,
+    Channel, NWELL, MCON, MET1, PSDM, RPM, SD, HEAD, rect, cuts, via, wire, label, mos, fingers,
+    mos_cap, tap, res_block, units, chain_wired, write,
 )
 
 
@@ -44,36 +44,21 @@ def strip_tap(c, y0, x1, kind):
     rect(c, MET1, EDGE_TAP[0] + 0.06, y0 + 0.06, EDGE_TAP[1] + 0.2, y0 + BIAS_TAP_H - 0.06)
 
 
-class Channel:
-    """Met2 tracks above one device row, one per net, with the row's rail tap on top."""
+class RailChannel(Channel):
+    """A channel with the row's rail tap on top."""
 
     def __init__(self, c, y0, nets, rail, spine_x, tap=True):
         """The rail is either the tap (vss: strips cross the tracks to it) or, when it is the
         first of nets, a track next to the row."""
-        self.c = c
+        super().__init__(c, y0, nets, spine_x, TRACK)
         self.has_tap = tap
         self.rail_track = nets[0] == rail
-        self.y = {n: round(y0 + i * TRACK, 3) for i, n in enumerate(nets)}
         self.tap = round(y0 + (len(nets) - 1) * TRACK + 0.45, 3)
         self.top = self.tap + BIAS_TAP_H if tap else self.tap
         self.rail = rail
-        self.spine_x = spine_x
-        self.span = {}
-
-    def pin(self, net, x):
-        a, b = self.span.get(net, (x, x))
-        self.span[net] = (min(a, x), max(b, x))
-        return self.y[net]
 
     def draw(self, spines):
-        for net, (a, b) in self.span.items():
-            y = self.y[net]
-            if net in self.spine_x:
-                sx = self.spine_x[net]
-                a, b = min(a, sx), max(b, sx)
-                via(self.c, sx, y, "met2", "met3")
-                spines[net].append(y)
-            wire(self.c, "met2", a, y, b, y)
+        super().draw(spines)
         if not self.has_tap:
             return
         kind = "p" if self.rail == "vss" else "n"
@@ -229,7 +214,7 @@ def cell_bias():
     # Every device is drawn in fingers of its schematic width: the models are binned by finger
     # width, and two 5 um fingers run 5% below one of 10 um.
     y_n = ptap_top + ROW_GAP
-    cn = Channel(c, y_n + 20.0 + 1.1,
+    cn = RailChannel(c, y_n + 20.0 + 1.1,
                  ["vbn", "vref", "dref", "vcg", "y", "vcm", "tl", "na", "nb", "sb", "n1", "n2",
                   "bn", "cni", "vss", "su", "vin", "hp", "dg", "d", "bp", "cpi"], "vss", spine_x)
     cn.pin("vss", X0)     # shield between the quiet tracks and those that follow vin
@@ -284,7 +269,7 @@ def cell_bias():
     via(c, spine_x["vin"], well_bottom + 0.3 + BIAS_TAP_H / 2, "met1", "met3")
     spines["vin"].append(well_bottom + 0.3 + BIAS_TAP_H / 2)
     y_p = well_bottom + 0.3 + BIAS_TAP_H + ROW_GAP
-    cp = Channel(c, y_p + 20.0 + 1.1,
+    cp = RailChannel(c, y_p + 20.0 + 1.1,
                  ["vin", "vbn", "vcasn", "vref", "dref", "z", "vcg", "y", "vcm", "bn", "cni",
                   "vss", "su", "hp", "d", "dg", "bp", "cpi", "vbp", "vcasp"], "vin", spine_x,
                  tap=False)

@@ -3,7 +3,7 @@ from collections import defaultdict
 
 import gdstk
 
-from primitives import (LI, MET1, NWELL, SD, fingers, implant, label, mos, rect, res_block,
+from primitives import (Channel, LI, MET1, NWELL, SD, fingers, implant, label, mos, rect, res_block,
                         tap, via, wire, write)
 
 # GRID
@@ -41,34 +41,7 @@ for node, g, x in TG:
     SPINE[g + "_b"] = round(x - RISE, 3)
 
 
-# ROWS, CHANNELS AND SPINES
-class Channel:
-    """Met2 tracks above one row, one a net, bottom to top. A net with an x in spine_x joins
-    its met3 spine there."""
-
-    def __init__(self, c, y0, nets, spine_x):
-        self.c = c
-        self.spine_x = spine_x
-        self.y = {net: round(y0 + i * TRACK, 3) for i, net in enumerate(nets)}
-        self.top = round(y0 + (len(nets) - 1) * TRACK, 3)
-        self.span = {}
-
-    def pin(self, net, x):
-        a, b = self.span.get(net, (x, x))
-        self.span[net] = (min(a, x), max(b, x))
-        return self.y[net]
-
-    def draw(self, spines):
-        for net, (a, b) in self.span.items():
-            y = self.y[net]
-            if net in self.spine_x:
-                sx = self.spine_x[net]
-                a, b = min(a, sx), max(b, sx)
-                via(self.c, sx, y, "met2", "met3")
-                spines[net].append(y)
-            wire(self.c, "met2", a, y, b, y)
-
-
+# ROWS AND SPINES
 def gate(c, ch, net, xc, yb, xa, xb):
     """A gate bar at yb (li from xa to xb) to its track: a contact at xc and a met1 riser."""
     rect(c, LI, min(xc - 0.085, xa), yb - 0.085, max(xc + 0.085, xb), yb + 0.085)
@@ -198,7 +171,7 @@ def cell_tbuf():
     y = TAP_H + ROW_GAP
     ch = Channel(c, y + 10.0 + FIRST_TRACK,
                  ["vss", "tn", "a2", "a1", "inp", "sense", "b1", "b2", "o1", "o2", "vcasn", "vbp",
-                  "vbn_sw", "vcasp", "vbnq", "vbno", "atb"], SPINE)
+                  "vbn_sw", "vcasp", "vbnq", "vbno", "atb"], SPINE, TRACK)
     pair = ["inp", "sense", "sense", "inp", "inp", "sense", "sense", "inp"]
     row(c, ch, 14.8, y, "n", "vss", [
         ("dummy", 10.0, 0.5),
@@ -225,7 +198,7 @@ def cell_tbuf():
     logic = ["en_b", "en", "s0_b", "s0", "s1_b", "s1"] + ["g%d_b" % k for k in range(4)] + \
         ["g%d" % k for k in range(4)] + ["atb_en", "sel0", "sel1"]
     ch = Channel(c, y + 1.0 + FIRST_TRACK,
-                 ["vss"] + logic + ["vbn", "vbn_sw", "vbno", "vcasn", "rst_n", "vin"], SPINE)
+                 ["vss"] + logic + ["vbn", "vbn_sw", "vbno", "vcasn", "rst_n", "vin"], SPINE, TRACK)
     items = [
         (0.42, 0.5, ["en_b", "vss", "en"], ["atb_en", "en_b"], "bt", {"atb_en": "l", "en_b": "r"}),
         (0.42, 0.5, ["s0_b", "vss", "s0"], ["sel0", "s0_b"], "bt", {"sel0": "l", "s0_b": "r"}),
@@ -255,7 +228,7 @@ def cell_tbuf():
     # LOGIC, PMOS
     y += TAP_H + ROW_GAP
     ch = Channel(c, y + 0.84 + FIRST_TRACK, ["vin"] + logic + ["vbp", "o1", "o2"],
-                 SPINE)
+                 SPINE, TRACK)
     items = [
         (0.84, 0.5, ["en_b", "vin", "en"], ["atb_en", "en_b"], "bt", {"atb_en": "l", "en_b": "r"}),
         (0.84, 0.5, ["s0_b", "vin", "s0"], ["sel0", "s0_b"], "bt", {"sel0": "l", "s0_b": "r"}),
@@ -282,7 +255,7 @@ def cell_tbuf():
     y += TAP_H + ROW_GAP
     ch = Channel(c, y + 5.0 + FIRST_TRACK,
                  ["vin", "tp", "vbp", "vbno", "vbnq", "vcasn", "vcasp", "a1", "a2", "o1", "o2",
-                  "atb"], SPINE)
+                  "atb"], SPINE, TRACK)
     row(c, ch, 14.8, y, "p", "vin", [
         ("dummy", 5.0, 1.0),
         (5.0, 1.0, ["tp", "vin", "vbp", "vin", "vbp", "vin", "vbno", "vin", "vbno", "vin", "vbnq"],
@@ -311,7 +284,7 @@ def cell_tbuf():
     y += TAP_H + 1.3
     wf = 12.5
     ch = Channel(c, y + wf + FIRST_TRACK, ["tp", "b2", "b1", "inp", "sense", "o2", "cz", "atb"],
-                 SPINE)
+                 SPINE, TRACK)
     x = 14.8
     for net, posts, items in (
         ("tp", 1, [

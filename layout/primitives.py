@@ -326,6 +326,34 @@ def chain_wired(c, heads, first=0):
         wire(c, "met1", xa, ya, xb, yb, 0.3)
 
 
+# TRACK CHANNEL
+class Channel:
+    """Met2 tracks above a device row, one a net, bottom to top at the given pitch. A track
+    spans the places pinned on it, and a net with an x in spine_x joins its met3 spine there."""
+
+    def __init__(self, c, y0, nets, spine_x, pitch):
+        self.c = c
+        self.spine_x = spine_x
+        self.y = {net: round(y0 + i * pitch, 3) for i, net in enumerate(nets)}
+        self.top = round(y0 + (len(nets) - 1) * pitch, 3)
+        self.span = {}
+
+    def pin(self, net, x):
+        a, b = self.span.get(net, (x, x))
+        self.span[net] = (min(a, x), max(b, x))
+        return self.y[net]
+
+    def draw(self, spines):
+        for net, (a, b) in self.span.items():
+            y = self.y[net]
+            if net in self.spine_x:
+                sx = self.spine_x[net]
+                a, b = min(a, sx), max(b, sx)
+                via(self.c, sx, y, "met2", "met3")
+                spines[net].append(y)
+            wire(self.c, "met2", a, y, b, y)
+
+
 def write(cell, folder):
     os.makedirs(folder, exist_ok=True)
     out = gdstk.Library(unit=1e-6, precision=1e-9)
