@@ -311,7 +311,8 @@ Findings
      - One extracted function run at tt takes 12 min 43 s alone (about 3 minutes with the pass
        device and buffer as schematics). ``signoff run signoff/atril.toml`` on c47785c took
        39 min on 8 cores. The whole .ci/run on a clean clone of 8d281aa with an empty HOME took
-       38 min 49 s on 8 cores, all six configurations side by side, and passed. That is over
+       38 min 49 s on 8 cores, all six configurations side by side, and passed; on a19e8ae,
+       36 min 38 s, also passed. That is over
        the 30-minute aim. The three function runs (15 to 16 minutes each in that run) set it;
        a 5 ns time step instead of 2 ns cut one run to about 8 minutes but moved its ripple and
        screen by 1.1 dB, so the bench keeps 2 ns.
