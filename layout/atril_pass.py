@@ -3,7 +3,7 @@ import sys
 import gdstk
 
 from primitives import (
-    NWELL, LI, MET1, MET2, MET3, VIA2, rect, cuts, via, wire, label, mos, fingers, implant, dummy,
+    NWELL, LI, MET1, MET2, MET3, rect, via, via_array, wire, label, mos, fingers, implant, dummy,
     tap, res_block, link, jump, short, chain, write,
 )
 
@@ -107,7 +107,7 @@ def draw_combs(c):
             rect(c, MET3, xa, OUT_BUS[1], xb, row_y(N_ROWS - 1) + strap[1])
         for r in range(N_ROWS):
             ya, yb = row_y(r) + strap[0], row_y(r) + strap[1]
-            cuts(c, VIA2, xa + 0.085, ya + 0.085, xb - 0.085, yb - 0.085, 0.2, 0.2)
+            via_array(c, xa, ya, xb, yb, "met2")
     rect(c, MET3, X_OFF - 0.3, VIN_BUS[0], X_END - TAP_X[0] + 0.1, VIN_BUS[1])
     rect(c, MET3, X_OUT_PIN - 0.4, OUT_BUS[0], TOOTH_X[-1] + TOOTH_W / 2, OUT_BUS[1])
 

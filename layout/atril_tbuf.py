@@ -132,6 +132,16 @@ def decode(k):
     return ("s1" if k & 2 else "s1_b"), ("s0" if k & 1 else "s0_b")
 
 
+def control_inverters(wf, rail):
+    """The two inverters of each control input (atb_en, sel0, sel1) on one diffusion: the
+    input's gate bar below, the complement's above."""
+    items = []
+    for pin, net in (("atb_en", "en"), ("sel0", "s0"), ("sel1", "s1")):
+        items.append((wf, 0.5, [net + "_b", rail, net], [pin, net + "_b"], "bt",
+                      {pin: "l", net + "_b": "r"}))
+    return items
+
+
 def cell_tbuf():
     c = gdstk.Cell("atril_tbuf")
     spines = defaultdict(list)
@@ -199,11 +209,7 @@ def cell_tbuf():
         ["g%d" % k for k in range(4)] + ["atb_en", "sel0", "sel1"]
     ch = Channel(c, y + 1.0 + FIRST_TRACK,
                  ["vss"] + logic + ["vbn", "vbn_sw", "vbno", "vcasn", "rst_n", "vin"], SPINE, TRACK)
-    items = [
-        (0.42, 0.5, ["en_b", "vss", "en"], ["atb_en", "en_b"], "bt", {"atb_en": "l", "en_b": "r"}),
-        (0.42, 0.5, ["s0_b", "vss", "s0"], ["sel0", "s0_b"], "bt", {"sel0": "l", "s0_b": "r"}),
-        (0.42, 0.5, ["s1_b", "vss", "s1"], ["sel1", "s1_b"], "bt", {"sel1": "l", "s1_b": "r"}),
-    ]
+    items = control_inverters(0.42, "vss")
     for k in range(4):
         s1, s0 = decode(k)
         items += [
@@ -229,11 +235,7 @@ def cell_tbuf():
     y += TAP_H + ROW_GAP
     ch = Channel(c, y + 0.84 + FIRST_TRACK, ["vin"] + logic + ["vbp", "o1", "o2"],
                  SPINE, TRACK)
-    items = [
-        (0.84, 0.5, ["en_b", "vin", "en"], ["atb_en", "en_b"], "bt", {"atb_en": "l", "en_b": "r"}),
-        (0.84, 0.5, ["s0_b", "vin", "s0"], ["sel0", "s0_b"], "bt", {"sel0": "l", "s0_b": "r"}),
-        (0.84, 0.5, ["s1_b", "vin", "s1"], ["sel1", "s1_b"], "bt", {"sel1": "l", "s1_b": "r"}),
-    ]
+    items = control_inverters(0.84, "vin")
     for k in range(4):
         s1, s0 = decode(k)
         items += [

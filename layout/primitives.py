@@ -15,16 +15,14 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 RPM = (86, 20)
 RMARK = (66, 13)
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-METAL = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+METAL = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3}
 
 GRID = 0.005
 
@@ -84,25 +82,17 @@ def wire(c, metal, x0, y0, x1, y1, w=0.3):
         raise ValueError("wires are straight")
 
 
-# STRAP
-# Cut size and spacing of each via array, with 0.085 of metal round it on both sides (enough
-# for every end and side rule from mcon to via3).
-CUT = {"li": (MCON, 0.17, 0.19), "met1": (VIA, 0.15, 0.17), "met2": (VIA2, 0.2, 0.2),
-       "met3": (VIA3, 0.2, 0.2)}
-STACK = ["li", "met1", "met2", "met3", "met4"]
+# STRAP JOINT
+# Cut size and spacing of each via level, with 0.085 of metal round the array on both sides
+# (enough for every end and side rule from mcon to via2).
+CUT = {"li": (MCON, 0.17, 0.19), "met1": (VIA, 0.15, 0.17), "met2": (VIA2, 0.2, 0.2)}
 
 
-def strap(c, x0, y0, x1, y1, bottom, top):
-    """A wide conductor: the box on every metal from bottom to top, with full via arrays between
-    them, for a current path or a low-resistance joint."""
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    lo, hi = STACK.index(bottom), STACK.index(top)
-    for k in range(lo, hi + 1):
-        rect(c, METAL[STACK[k]], x0, y0, x1, y1)
-    for k in range(lo, hi):
-        layer, size, space = CUT[STACK[k]]
-        cuts(c, layer, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, size, space)
+def via_array(c, x0, y0, x1, y1, lower):
+    """A full array of cuts from the metal lower to the one above it over the box where two
+    straps cross, for a joint that carries current. The straps themselves are drawn apart."""
+    layer, size, space = CUT[lower]
+    cuts(c, layer, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, size, space)
 
 
 def label(c, metal, x, y, text, w=0.3):
