@@ -5,7 +5,7 @@ vsup sup 0 dc {vdd} ac 1
 rsup sup vin 10m
 vmeas vin vinb 0
 
-xdut vinb 0 vbn vbp vcasn vcasp vcm atril_bias
+xdut vinb 0 vbn vbp vcasn vcasp vcm pg atril_bias
 
 * LOADS
 vld ld 0 0.9

@@ -18,13 +18,16 @@ rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
 rsel1 ctl0 sel1 1k
 rrstn ctl0 rstn 1k
+rtrim0 ctl0 trim0 1k
+rtrim1 ctl0 trim1 1k
+rtrim2 vin trim2 1k
 
 * REGULATOR
 * Wired as in atril_ldo, with fb opened between the divider (fb_div) and the error amplifier
 * and the test buffer (fb), where the injection sources sit.
-xbias vin 0 vbn vbp vcasn vcasp vcm atril_bias
-xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
-xff vin 0 err gate vbn vcm ffoff passoff atril_ff
+xbias vin 0 vbn vbp vcasn vcasp vcm pg atril_bias
+xea vin 0 vref fb err vbn vbp vcasn vcasp vcm passoff pg atril_ea
+xff vin 0 err gate vbn vcm ffoff passoff trim0 trim1 trim2 atril_ff
 xpass vin 0 gate vout fb_div passoff atril_pass
 xtbuf vin 0 atb atben sel0 sel1 fb err gate vcm vbn rstn atril_tbuf
 xwires vin 0 err gate vcm vbn vbp vcasn vcasp atril_wires

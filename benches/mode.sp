@@ -17,9 +17,12 @@ rpassoff passctl passoff 1k
 rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
 rsel1 ctl0 sel1 1k
+rtrim0 ctl0 trim0 1k
+rtrim1 ctl0 trim1 1k
+rtrim2 vin trim2 1k
 * rst_n is left undriven: the pull-down in the test buffer must hold it low
 
-xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn atril_ldo
+xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn trim0 trim1 trim2 atril_ldo
 
 * OUTPUT CAPACITOR AND LOAD
 cout vout cesr 1u

@@ -17,8 +17,11 @@ rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
 rsel1 ctl0 sel1 1k
 rrstn ctl0 rstn 1k
+rtrim0 ctl0 trim0 1k
+rtrim1 ctl0 trim1 1k
+rtrim2 vin trim2 1k
 
-xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn atril_ldo
+xdut vin 0 vout vref atb ffoff passoff atben sel0 sel1 rstn trim0 trim1 trim2 atril_ldo
 
 * OUTPUT CAPACITOR AND LOAD
 cout vout cesr 1u

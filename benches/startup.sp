@@ -6,7 +6,7 @@ vsup sup 0 pwl(0 0 {trise} {vdd})
 rsup sup vin 10m
 vmeas vin vinb 0
 
-xdut vinb 0 vbn vbp vcasn vcasp vcm atril_bias
+xdut vinb 0 vbn vbp vcasn vcasp vcm pg atril_bias
 
 * LOADS
 * The regulator's gates: about 20 NMOS units on vbn, 4 PMOS units on vbp, cascode units on

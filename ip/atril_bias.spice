@@ -1,5 +1,5 @@
 * atril_bias
-.subckt atril_bias vin vss vbn vbp vcasn vcasp vcm
+.subckt atril_bias vin vss vbn vbp vcasn vcasp vcm pg
 
 * BETA MULTIPLIER
 * Unit sources: nfet W 10 L 1 and pfet W 20 L 1 at 10 uA. Both NMOS devices and both PMOS devices

@@ -1,5 +1,5 @@
 * atril_ea
-.subckt atril_ea vin vss inp inn out vbn vbp vcasn vcasp
+.subckt atril_ea vin vss inp inn out vbn vbp vcasn vcasp vcm pass_off pg
 
 * TAIL
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two bias units, 20 uA

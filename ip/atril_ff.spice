@@ -1,5 +1,5 @@
 * atril_ff
-.subckt atril_ff vin vss err gate vbn vcm ff_off pass_off
+.subckt atril_ff vin vss err gate vbn vcm ff_off pass_off ff_trim0 ff_trim1 ff_trim2
 
 * CONTROL BUFFERS
 xoffn ffb ff_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one gate only

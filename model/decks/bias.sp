@@ -18,7 +18,7 @@ rs_vcasn vcasn vcasn_held 1e-5 noisy=0
 vvcasp vcasp_held 0 dc @V_VCASP@ ac 0
 rs_vcasp vcasp vcasp_held 1e-5 noisy=0
 
-xbias vin 0 vbn vbp vcasn vcasp vcm atril_bias
+xbias vin 0 vbn vbp vcasn vcasp vcm pg atril_bias
 
 * WIRES OF THE REFERENCE LINES
 xwires vin 0 0 0 vcm vbn vbp vcasn vcasp atril_wires

@@ -21,7 +21,12 @@ rs_vcasn vcasn vcasn_held 1e-5 noisy=0
 vvcasp vcasp_held 0 dc @V_VCASP@ ac 0
 rs_vcasp vcasp vcasp_held 1e-5 noisy=0
 
-xea vin 0 vref fb err vbn vbp vcasn vcasp atril_ea
+* vcm and the controls feed gates only, so they are held without sensing
+vvcm vcm 0 dc @V_VCM@ ac 0
+rpassoff 0 passoff 1k
+rpg vin pg 1k
+
+xea vin 0 vref fb err vbn vbp vcasn vcasp vcm passoff pg atril_ea
 
 .control
 set wr_singlescale

@@ -26,8 +26,11 @@ rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
 rsel1 ctl0 sel1 1k
 rrstn ctl0 rstn 1k
+rtrim0 ctl0 trim0 1k
+rtrim1 ctl0 trim1 1k
+rtrim2 vin trim2 1k
 
-xff vin 0 err gate vbn vcm ffoff passoff atril_ff
+xff vin 0 err gate vbn vcm ffoff passoff trim0 trim1 trim2 atril_ff
 
 * MUX AND THE WIRES OF ERR AND GATE
 * The mux loads fb, err, gate, vcm and vbn, so its currents count with the summing amplifier's.
