@@ -144,24 +144,30 @@ def run_blocks(folder, header, netlist, ports):
     return read_blocks(folder)
 
 
+def read_table(folder, block, f=None, suffix=""):
+    """Port currents of one block, table[(node, source)], and the summing node b."""
+    table = {}
+    for source in BLOCK_PORTS[block]:
+        name = f"{block}_{source}{suffix}"
+        columns = read_wrdata(folder / block / name, BLOCK_COLUMNS[block])
+        if f is None:
+            f = columns["f"]
+        elif len(columns["f"]) != len(f) or not np.allclose(columns["f"], f, rtol=1e-9):
+            raise BenchError(f"{name}: the sweep differs from the other benches'")
+        for column, values in columns.items():
+            if column == "f":
+                continue
+            node = "b" if column == "v(xff.b)" else SOURCES[column[2:-1]]
+            table[(node, SOURCES[source])] = values
+    return f, table
+
+
 def read_blocks(folder):
-    """Port currents of every block: tables[block][(node, source)], and the summing node b."""
+    """Port currents of every block: tables[block][(node, source)]."""
     tables = {}
     f = None
-    for block, sources in BLOCK_PORTS.items():
-        table = {}
-        for source in sources:
-            columns = read_wrdata(folder / block / f"{block}_{source}", BLOCK_COLUMNS[block])
-            if f is None:
-                f = columns["f"]
-            elif len(columns["f"]) != len(f) or not np.allclose(columns["f"], f, rtol=1e-9):
-                raise BenchError(f"{block}_{source}: the sweep differs from the other benches'")
-            for name, values in columns.items():
-                if name == "f":
-                    continue
-                node = "b" if name == "v(xff.b)" else SOURCES[name[2:-1]]
-                table[(node, SOURCES[source])] = values
-        tables[block] = table
+    for block in BLOCK_PORTS:
+        f, tables[block] = read_table(folder, block, f)
     return f, tables
 
 
@@ -322,6 +328,34 @@ def model_blocks(f, tables, feedforward=True):
     return atril.parameters(f, summed(tables), gate_drive(tables), C_OUT, ESR)
 
 
+# FEED-FORWARD TRIM
+# The summing amplifier's bench repeats its ports at every ff_trim code; the other blocks stay at
+# the operating point of the reset code, since the code moves b by a few tens of mV at most.
+TRIM_CODES = range(8)
+RESET_CODE = 4
+
+
+def best_code(psr_by_code):
+    """The code with the lowest PSR in dB; the lower code wins a tie."""
+    if not psr_by_code:
+        raise BenchError("no trim code was modelled")
+    if any(not np.isfinite(value) for value in psr_by_code.values()):
+        raise BenchError("a trim code has no finite PSR")
+    return min(sorted(psr_by_code), key=lambda code: psr_by_code[code])
+
+
+def trim_search(folder, f, tables):
+    psr_by_code = {}
+    for code in TRIM_CODES:
+        if code == RESET_CODE:
+            ff = tables["ff"]
+        else:
+            _, ff = read_table(folder, "ff", f, f"_code{code}")
+        blocks = model_blocks(f, {**tables, "ff": ff})
+        psr_by_code[code] = atril.db(at_ripple(atril.psr(blocks), f))
+    return best_code(psr_by_code), psr_by_code
+
+
 # PARAMETER REPORT
 def pole(f, response):
     """Frequency where a response falls 3 dB below its value at the sweep's start."""
@@ -378,6 +412,7 @@ def main():
         f_noise, noise_total, noise_parts = model_noise(f, tables, folder, temperature)
         noise_rms = atril.rms(f_noise, noise_total, *NOISE_BAND)
         regulation_pct, v_sg_change = regulation(folder, on)
+        trim_code, psr_by_code = trim_search(folder, f, tables)
     except (BenchError, subprocess.TimeoutExpired, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -398,6 +433,8 @@ def main():
     print(f"  output error: the pass device needs {v_sg_change * 1e3:.0f} mV more V_sg at 20 mA and "
           "1.65 V than at no load and 1.8 V; the forward gain and the gate's following at this "
           "operating point turn it into the regulation below")
+    codes = ", ".join(f"{code}: {value:.1f}" for code, value in psr_by_code.items())
+    print(f"  PSR at 1 MHz by ff_trim code, dB: {codes}")
     print(f"psr_1mhz_db = {atril.db(model_on):.3f}")
     print(f"transistor_psr_1mhz_db = {atril.db(transistors):.3f}")
     print(f"psr_err_db = {abs(atril.db(model_on) - atril.db(transistors)):.3f}")
@@ -405,6 +442,8 @@ def main():
     print(f"noise_uvrms = {noise_rms * 1e6:.2f}")
     print(f"transistor_noise_uvrms = {regulator['noise_total'] * 1e6:.2f}")
     print(f"regulation_pct = {regulation_pct:.3f}")
+    print(f"trim_code = {trim_code}")
+    print(f"trim_psr_1mhz_db = {psr_by_code[trim_code]:.3f}")
     return 0
 
 

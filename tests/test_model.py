@@ -236,3 +236,20 @@ def test_gate_for_a_current():
     assert bench.gate_for(CASES / "model_sweep_good.txt", 20e-3) == pytest.approx(1.1)
     with pytest.raises(bench.BenchError):
         bench.gate_for(CASES / "model_sweep_good.txt", 50e-3)
+
+
+# FEED-FORWARD TRIM
+
+def test_best_code_in_both_orders():
+    assert bench.best_code({3: -58.0, 5: -66.0, 7: -61.0}) == 5
+    assert bench.best_code({7: -61.0, 5: -66.0, 3: -58.0}) == 5
+
+
+def test_best_code_tie_takes_the_lower_code():
+    assert bench.best_code({6: -60.0, 2: -60.0}) == 2
+
+
+@pytest.mark.parametrize("case", [{}, {4: float("nan"), 5: -60.0}])
+def test_best_code_without_a_figure_fails(case):
+    with pytest.raises(bench.BenchError):
+        bench.best_code(case)

@@ -26,9 +26,13 @@ rtben ctl0 atben 1k
 rsel0 ctl0 sel0 1k
 rsel1 ctl0 sel1 1k
 rrstn ctl0 rstn 1k
-rtrim0 ctl0 trim0 1k
-rtrim1 ctl0 trim1 1k
-rtrim2 vin trim2 1k
+* trim bits at the reset code (4); the code loop below sets them one code at a time
+vtrim0 trimc0 0 dc 0
+vtrim1 trimc1 0 dc 0
+vtrim2 trimc2 0 dc @V_VIN@
+rtrim0 trimc0 trim0 1k
+rtrim1 trimc1 trim1 1k
+rtrim2 trimc2 trim2 1k
 
 xff vin 0 err gate vbn vcm ffoff passoff trim0 trim1 trim2 atril_ff
 
@@ -48,6 +52,29 @@ foreach port vvin verr vgate vvcm vvbn vfb
   wrdata ff_$port i(vfb) i(verr) i(vgate) i(vvcm) i(vvbn) v(xff.b)
   alter $port acmag=0
 end
+
+* TRIM CODES
+* Every port again at each code but the reset code, which the runs above already hold.
+foreach code 0 1 2 3 5 6 7
+  let bit0 = $code - 2 * floor($code / 2)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit2 = floor($code / 4)
+  let level0 = bit0 * @V_VIN@
+  let level1 = bit1 * @V_VIN@
+  let level2 = bit2 * @V_VIN@
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  foreach port vvin verr vgate vvcm vvbn vfb
+    alter $port acmag=1
+    ac @SWEEP@
+    wrdata ff_{$port}_code{$code} i(vfb) i(verr) i(vgate) i(vvcm) i(vvbn) v(xff.b)
+    alter $port acmag=0
+  end
+end
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = @V_VIN@
 
 * NOISE CURRENTS INTO THE PORTS
 * Every sense resistor goes to 1 mohm, so a port's noise voltage is the block's noise current
