@@ -7,19 +7,23 @@ PERIOD = 100e-9  # sclk at 10 MHz
 EDGE = 1e-9
 RESET_RELEASE = 11e-6
 KEY = [1, 0, 1, 0]
+FRAME_BITS = 11
+TRIM = 0b100  # reset code of ff_trim
 
 # FRAMES
-# start time, mode and node of each frame, which the bench's measurement windows follow
+# Start time, mode and node of each frame. A frame is taken 1.15 us after its start, at 60.85,
+# 75.85, 81.85 and 84.85 us, which the bench's measurement windows follow.
 FRAMES = [
-    (60e-6, 0b01, 0b00),  # feed-forward off
-    (75e-6, 0b00, 0b00),  # normal
-    (81e-6, 0b10, 0b00),  # pass device off
-    (84e-6, 0b00, 0b00),  # normal
+    (59.7e-6, 0b01, 0b00),  # feed-forward off
+    (74.7e-6, 0b00, 0b00),  # normal
+    (80.7e-6, 0b10, 0b00),  # pass device off
+    (83.7e-6, 0b00, 0b00),  # normal
 ]
 
 
 def frame_bits(mode, node):
-    return KEY + [(mode >> 1) & 1, mode & 1, (node >> 1) & 1, node & 1]
+    fields = [(mode, 2), (node, 2), (TRIM, 3)]
+    return KEY + [(value >> bit) & 1 for value, width in fields for bit in reversed(range(width))]
 
 
 class Line:
@@ -53,12 +57,12 @@ def build():
             sdi.move(slot, bit)
             sclk.move(slot + PERIOD / 2, 1)
             sclk.move(slot + PERIOD, 0)
-        sdi.move(start + 8 * PERIOD, 0)
+        sdi.move(start + FRAME_BITS * PERIOD, 0)
 
         # load strobe, half a period after the last clock falls
-        sle.move(start + 8.5 * PERIOD, 1)
-        sle.move(start + 9.5 * PERIOD, 0)
-        previous_end = start + 9.5 * PERIOD + EDGE
+        sle.move(start + (FRAME_BITS + 0.5) * PERIOD, 1)
+        sle.move(start + (FRAME_BITS + 1.5) * PERIOD, 0)
+        previous_end = start + (FRAME_BITS + 1.5) * PERIOD + EDGE
     return {"sclk": sclk, "sdi": sdi, "sle": sle, "rst_n": rst_n}
 
 
@@ -95,7 +99,8 @@ def main():
         "* frames there and run it again instead of editing this file.",
     ]
     for start, mode, node in FRAMES:
-        text.append(f"* frame at {start * 1e6:g} us: mode {mode:02b}, node {node:02b}")
+        fields = f"mode {mode:02b}, node {node:02b}, trim {TRIM:03b}"
+        text.append(f"* frame at {start * 1e6:g} us: {fields}")
     text.append(f"* rst_n released at {RESET_RELEASE * 1e6:g} us")
     for name, line in lines.items():
         text.append("")

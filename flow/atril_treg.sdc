@@ -24,7 +24,7 @@ set_input_delay -clock sclk -clock_fall -min 0 [get_ports {sdi rst_n}]
 set_output_delay -clock sclk -max 10 [get_ports sdo]
 set_output_delay -clock sclk -min 0 [get_ports sdo]
 
-set controls [get_ports {ff_off pass_off atb_en atb_sel[*]}]
+set controls [get_ports {ff_off pass_off atb_en atb_sel[*] ff_trim[*]}]
 set_output_delay -clock sle -max 10 $controls
 set_output_delay -clock sle -min 0 $controls
 

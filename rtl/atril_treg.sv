@@ -10,10 +10,13 @@ module atril_treg (
     output logic       ff_off,
     output logic       pass_off,
     output logic       atb_en,
-    output logic [1:0] atb_sel
+    output logic [1:0] atb_sel,
+    output logic [2:0] ff_trim
 );
 
   localparam logic [3:0] KEY = 4'b1010;
+  localparam logic [3:0] FRAME_BITS = 4'd11;
+  localparam logic [2:0] TRIM_RESET = 3'b100;   // present cancellation ratio
 
   localparam logic [1:0] MODE_NORMAL = 2'b00;
   localparam logic [1:0] MODE_FF_OFF = 2'b01;
@@ -21,10 +24,10 @@ module atril_treg (
   localparam logic [1:0] MODE_PROBE = 2'b11;
 
   // SHIFT SIDE, CLOCKED BY SCLK
-  logic [7:0] shift;
-  logic [7:0] echo;
-  logic [3:0] count;       // sclk edges since the last sle, held at 9
-  logic       seen_toggle;
+  logic [10:0] shift;
+  logic [10:0] echo;
+  logic [3:0]  count;       // sclk edges since the last sle, held at 12
+  logic        seen_toggle;
 
   // LOAD SIDE, CLOCKED BY SLE
   logic       load_toggle;
@@ -51,22 +54,29 @@ module atril_treg (
       count <= '0;
       seen_toggle <= 1'b0;
     end else if (new_frame || count == 4'd0) begin
-      shift <= {7'b0, sdi};
-      echo <= {KEY, mode_now, atb_sel};
+      shift <= {10'b0, sdi};
+      echo <= {KEY, mode_now, atb_sel, ff_trim};
       count <= 4'd1;
       seen_toggle <= load_toggle;
     end else begin
-      shift <= {shift[6:0], sdi};
-      echo <= {echo[6:0], 1'b0};
-      if (count != 4'd9) count <= count + 4'd1;
+      shift <= {shift[9:0], sdi};
+      echo <= {echo[9:0], 1'b0};
+      if (count != FRAME_BITS + 4'd1) count <= count + 4'd1;
     end
   end
 
-  assign sdo = echo[7];
+  assign sdo = echo[10];
 
   // FRAME CHECK
+  logic [1:0] frame_mode;
+  logic [1:0] frame_node;
+  logic [2:0] frame_trim;
+  assign frame_mode = shift[6:5];
+  assign frame_node = shift[4:3];
+  assign frame_trim = shift[2:0];
+
   logic take;
-  assign take = !new_frame && count == 4'd8 && shift[7:4] == KEY;
+  assign take = !new_frame && count == FRAME_BITS && shift[10:7] == KEY;
 
   always_ff @(posedge sle or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,13 +85,15 @@ module atril_treg (
       pass_off <= 1'b0;
       atb_en <= 1'b0;
       atb_sel <= 2'b00;
+      ff_trim <= TRIM_RESET;
     end else begin
       load_toggle <= !seen_toggle;
       if (take) begin
-        ff_off <= shift[3:2] == MODE_FF_OFF;
-        pass_off <= shift[3:2] == MODE_PASS_OFF;
-        atb_en <= shift[3:2] == MODE_PROBE;
-        atb_sel <= shift[3:2] == MODE_PROBE ? shift[1:0] : 2'b00;
+        ff_off <= frame_mode == MODE_FF_OFF;
+        pass_off <= frame_mode == MODE_PASS_OFF;
+        atb_en <= frame_mode == MODE_PROBE;
+        atb_sel <= frame_mode == MODE_PROBE ? frame_node : 2'b00;
+        ff_trim <= frame_trim;
       end
     end
   end

@@ -11,6 +11,7 @@ module atril_treg_reset_tb;
   logic       pass_off;
   logic       atb_en;
   logic [1:0] atb_sel;
+  logic [2:0] ff_trim;
 
   atril_treg dut (
       .sclk(sclk),
@@ -21,28 +22,32 @@ module atril_treg_reset_tb;
       .ff_off(ff_off),
       .pass_off(pass_off),
       .atb_en(atb_en),
-      .atb_sel(atb_sel)
+      .atb_sel(atb_sel),
+      .ff_trim(ff_trim)
   );
 
   // UNKNOWN OUTPUT BITS
-  logic [5:0] outputs;
-  logic [5:0] unknown = '0;   // bits found X or Z at one check or more
+  logic [8:0] outputs;
+  logic [8:0] unknown = '0;   // bits found X or Z at one check or more
 
-  assign outputs = {sdo, ff_off, pass_off, atb_en, atb_sel};
+  assign outputs = {sdo, ff_off, pass_off, atb_en, atb_sel, ff_trim};
 
   function automatic string output_name(input int index);
     case (index)
-      0: return "atb_sel[0]";
-      1: return "atb_sel[1]";
-      2: return "atb_en";
-      3: return "pass_off";
-      4: return "ff_off";
+      0: return "ff_trim[0]";
+      1: return "ff_trim[1]";
+      2: return "ff_trim[2]";
+      3: return "atb_sel[0]";
+      4: return "atb_sel[1]";
+      5: return "atb_en";
+      6: return "pass_off";
+      7: return "ff_off";
       default: return "sdo";
     endcase
   endfunction
 
   task automatic check(input string step);
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < 9; i++)
       if ($isunknown(outputs[i])) begin
         unknown[i] = 1'b1;
         $display("UNKNOWN %t, %s: %s is %b", $realtime, step, output_name(i), outputs[i]);

@@ -4,6 +4,7 @@ module atril_treg_tb;
 
   localparam time HALF_PERIOD = 50ns;   // sclk at 10 MHz
   localparam logic [3:0] KEY = 4'b1010;
+  localparam logic [2:0] TRIM_RESET = 3'b100;
 
   // DEVICE UNDER TEST
   logic       sclk = 1'b0;
@@ -15,6 +16,7 @@ module atril_treg_tb;
   logic       pass_off;
   logic       atb_en;
   logic [1:0] atb_sel;
+  logic [2:0] ff_trim;
 
   atril_treg dut (
       .sclk(sclk),
@@ -25,39 +27,43 @@ module atril_treg_tb;
       .ff_off(ff_off),
       .pass_off(pass_off),
       .atb_en(atb_en),
-      .atb_sel(atb_sel)
+      .atb_sel(atb_sel),
+      .ff_trim(ff_trim)
   );
 
   // MODEL
-  bit         received[$];    // sdi bits since the last sle or reset, first bit first
-  logic [1:0] model_mode;
-  logic [1:0] model_sel;      // as driven on atb_sel
-  logic [7:0] readback;       // state when the frame began
-  logic       model_sdo;
-  bit         sdo_defined;    // sdo is specified only for the first eight bits of a frame
+  bit          received[$];    // sdi bits since the last sle or reset, first bit first
+  logic [1:0]  model_mode;
+  logic [1:0]  model_sel;      // as driven on atb_sel
+  logic [2:0]  model_trim;
+  logic [10:0] readback;       // state when the frame began
+  logic        model_sdo;
+  bit          sdo_defined;    // sdo is specified only for the first eleven bits of a frame
 
   task automatic model_reset();
     received.delete();
     model_mode = 2'b00;
     model_sel = 2'b00;
+    model_trim = TRIM_RESET;
     model_sdo = 1'b0;
     sdo_defined = 1'b1;
   endtask
 
   task automatic model_clock(input bit value);
-    if (received.size() == 0) readback = {KEY, model_mode, model_sel};
+    if (received.size() == 0) readback = {KEY, model_mode, model_sel, model_trim};
     received.push_back(value);
-    sdo_defined = received.size() <= 8;
-    if (sdo_defined) model_sdo = readback[8-received.size()];
+    sdo_defined = received.size() <= 11;
+    if (sdo_defined) model_sdo = readback[11-received.size()];
   endtask
 
   task automatic model_load();
-    logic [7:0] frame;
-    if (received.size() == 8) begin
-      foreach (received[i]) frame[7-i] = received[i];
-      if (frame[7:4] == KEY) begin
-        model_mode = frame[3:2];
-        model_sel = frame[3:2] == 2'b11 ? frame[1:0] : 2'b00;
+    logic [10:0] frame;
+    if (received.size() == 11) begin
+      foreach (received[i]) frame[10-i] = received[i];
+      if (frame[10:7] == KEY) begin
+        model_mode = frame[6:5];
+        model_sel = frame[6:5] == 2'b11 ? frame[4:3] : 2'b00;
+        model_trim = frame[2:0];
       end
     end
     received.delete();
@@ -87,6 +93,9 @@ module atril_treg_tb;
     check_bit("atb_en", atb_en, model_mode == 2'b11, 1'b1);
     check_bit("atb_sel[1]", atb_sel[1], model_sel[1], 1'b1);
     check_bit("atb_sel[0]", atb_sel[0], model_sel[0], 1'b1);
+    check_bit("ff_trim[2]", ff_trim[2], model_trim[2], 1'b1);
+    check_bit("ff_trim[1]", ff_trim[1], model_trim[1], 1'b1);
+    check_bit("ff_trim[0]", ff_trim[0], model_trim[0], 1'b1);
     check_bit("sdo", sdo, model_sdo, sdo_defined);
   endtask
 
@@ -100,7 +109,7 @@ module atril_treg_tb;
     #(HALF_PERIOD - 10ns) sclk = 1'b0;
   endtask
 
-  task automatic send_bits(input logic [31:0] bits, input int count);
+  task automatic send_bits(input logic [63:0] bits, input int count);
     for (int i = count - 1; i >= 0; i--) clock_bit(bits[i]);
   endtask
 
@@ -112,8 +121,8 @@ module atril_treg_tb;
     #25ns check();
   endtask
 
-  task automatic write(input logic [1:0] mode, input logic [1:0] node);
-    send_bits({KEY, mode, node}, 8);
+  task automatic write(input logic [1:0] mode, input logic [1:0] node, input logic [2:0] trim);
+    send_bits({KEY, mode, node, trim}, 11);
     load();
   endtask
 
@@ -148,95 +157,112 @@ module atril_treg_tb;
     test_case = "state pairs";
     for (int from = 0; from < 7; from++)
       for (int to = 0; to < 7; to++) begin
-        write(state_mode(from), state_node(from));
-        write(state_mode(to), state_node(to));
+        write(state_mode(from), state_node(from), 3'(from));
+        write(state_mode(to), state_node(to), 3'(7 - to));
       end
 
     test_case = "node bits outside probe mode";
     for (int mode = 0; mode < 3; mode++)
       for (int node = 0; node < 4; node++) begin
-        write(2'b11, 2'(3 - node));
-        write(2'(mode), 2'(node));
-        write(2'b11, 2'(node));
+        write(2'b11, 2'(3 - node), TRIM_RESET);
+        write(2'(mode), 2'(node), TRIM_RESET);
+        write(2'b11, 2'(node), TRIM_RESET);
+      end
+
+    // every trim code and its complement, in every state
+    test_case = "trim codes";
+    for (int state = 0; state < 7; state++)
+      for (int trim = 0; trim < 8; trim++) begin
+        write(state_mode(state), state_node(state), 3'(trim));
+        write(state_mode(state), state_node(state), 3'(~trim));
       end
 
     // every state read back by the next frame, taken or rejected
     test_case = "read-back";
     for (int state = 0; state < 7; state++) begin
-      write(state_mode(state), state_node(state));
-      write(state_mode(state), state_node(state));
-      send_bits(16'hffff, 8);
+      write(state_mode(state), state_node(state), 3'(state));
+      write(state_mode(state), state_node(state), 3'(~state));
+      send_bits(16'hffff, 11);
       load();
     end
 
-    test_case = "cut frames";
-    write(2'b11, 2'b10);
-    for (int count = 1; count < 8; count++) begin
-      send_bits({KEY, 2'b01, 2'b00, 8'b0} >> (16 - count), count);
+    test_case = "frames of the old length";
+    write(2'b11, 2'b10, 3'b010);
+    for (int state = 0; state < 7; state++) begin
+      send_bits({KEY, state_mode(state), state_node(state)}, 8);
       load();
     end
-    send_bits({KEY, 2'b10, 1'b0}, 7);
-    load();
-    write(2'b01, 2'b00);
-
-    test_case = "long frames";
-    write(2'b11, 2'b01);
-    send_bits({KEY, 2'b10, 2'b00, 1'b0}, 9);
-    load();
-    send_bits({1'b1, KEY, 2'b01, 2'b00}, 9);
-    load();
-    send_bits({KEY, 2'b00, 2'b00, KEY, 2'b00}, 14);
-    load();
     send_bits({KEY, 2'b01, 2'b00, KEY, 2'b10, 2'b00}, 16);
     load();
-    send_bits({KEY, 2'b01, 2'b00, KEY, 2'b10, 2'b00, KEY, 2'b10, 2'b00}, 24);
+
+    test_case = "cut frames";
+    write(2'b11, 2'b10, 3'b101);
+    for (int count = 1; count < 11; count++) begin
+      send_bits({KEY, 2'b01, 2'b00, 3'b010, 5'b0} >> (16 - count), count);
+      load();
+    end
+    send_bits({KEY, 2'b10, 2'b00, 2'b00}, 10);
     load();
-    write(2'b10, 2'b00);
+    write(2'b01, 2'b00, TRIM_RESET);
+
+    test_case = "long frames";
+    write(2'b11, 2'b01, 3'b001);
+    send_bits({KEY, 2'b10, 2'b00, 3'b110, 1'b0}, 12);
+    load();
+    send_bits({1'b1, KEY, 2'b01, 2'b00, 3'b110}, 12);
+    load();
+    send_bits({KEY, 2'b00, 2'b00, 3'b000, KEY, 2'b00}, 17);
+    load();
+    send_bits({KEY, 2'b01, 2'b00, 3'b111, KEY, 2'b10, 2'b00, 3'b000}, 22);
+    load();
+    send_bits({KEY, 2'b01, 2'b00, 3'b111, KEY, 2'b10, 2'b00, 3'b000, KEY, 2'b10, 2'b00, 3'b010}, 33);
+    load();
+    write(2'b10, 2'b00, 3'b011);
 
     test_case = "wrong keys";
     for (int key = 0; key < 16; key++)
       if (4'(key) != KEY) begin
-        write(2'b11, 2'b11);
-        send_bits({4'(key), 2'b01, 2'b00}, 8);
+        write(2'b11, 2'b11, 3'b011);
+        send_bits({4'(key), 2'b01, 2'b00, 3'b100}, 11);
         load();
-        send_bits({4'(key), 2'b00, 2'b00}, 8);
+        send_bits({4'(key), 2'b00, 2'b00, 3'b000}, 11);
         load();
       end
 
     test_case = "sle without clocks";
     reset();
     load();
-    write(2'b01, 2'b00);
+    write(2'b01, 2'b00, 3'b001);
     load();
     load();
-    write(2'b11, 2'b10);
+    write(2'b11, 2'b10, 3'b110);
     load();
-    write(2'b10, 2'b00);
+    write(2'b10, 2'b00, 3'b010);
     load();
     load();
     load();
-    write(2'b00, 2'b00);
+    write(2'b00, 2'b00, TRIM_RESET);
 
     test_case = "reset in mid-frame";
-    for (int count = 0; count < 10; count++) begin
-      write(2'b11, 2'(count));
-      send_bits({KEY, 2'b01, 2'b00, 8'b0} >> (16 - count), count);
+    for (int count = 0; count < 13; count++) begin
+      write(2'b11, 2'(count), 3'(count));
+      send_bits({KEY, 2'b01, 2'b00, 3'b011, 5'b0} >> (16 - count), count);
       reset();
       load();
-      write(2'b01, 2'b00);
-      send_bits({KEY, 2'b11, 2'b11, 8'b0} >> (16 - count), count);
+      write(2'b01, 2'b00, 3'b010);
+      send_bits({KEY, 2'b11, 2'b11, 3'b001, 5'b0} >> (16 - count), count);
       reset();
-      write(2'b10, 2'b00);
+      write(2'b10, 2'b00, 3'b110);
     end
-    write(2'b01, 2'b00);
+    write(2'b01, 2'b00, 3'b111);
     send_bits({KEY, 2'b11}, 6);
     reset();
-    send_bits({KEY, 2'b11, 2'b01}, 8);
+    send_bits({KEY, 2'b11, 2'b01, 3'b101}, 11);
     load();
 
     test_case = "reset while sle is high";
-    write(2'b01, 2'b00);
-    send_bits({KEY, 2'b10, 2'b00}, 8);
+    write(2'b01, 2'b00, 3'b000);
+    send_bits({KEY, 2'b10, 2'b00, 3'b011}, 11);
     #25ns sle = 1'b1;
     model_load();
     #10ns check();
@@ -247,26 +273,27 @@ module atril_treg_tb;
     #10ns check();
     #(HALF_PERIOD) rst_n = 1'b1;
     #10ns check();
-    write(2'b11, 2'b01);
+    write(2'b11, 2'b01, 3'b110);
 
     test_case = "back-to-back frames";
-    for (int state = 0; state < 7; state++) write(state_mode(state), state_node(state));
-    for (int state = 6; state >= 0; state--) write(state_mode(state), state_node(state));
+    for (int state = 0; state < 7; state++) write(state_mode(state), state_node(state), 3'(state));
+    for (int state = 6; state >= 0; state--)
+      write(state_mode(state), state_node(state), 3'(7 - state));
 
     test_case = "frame after a rejected one";
-    write(2'b00, 2'b00);
-    send_bits({KEY, 2'b01, 1'b0}, 7);
+    write(2'b00, 2'b00, 3'b001);
+    send_bits({KEY, 2'b01, 2'b00, 2'b11}, 10);
     load();
-    write(2'b01, 2'b00);
-    send_bits({4'b1011, 2'b11, 2'b10}, 8);
+    write(2'b01, 2'b00, 3'b110);
+    send_bits({4'b1011, 2'b11, 2'b10, 3'b001}, 11);
     load();
-    write(2'b11, 2'b10);
-    send_bits({KEY, 2'b00, 2'b00, 1'b1}, 9);
+    write(2'b11, 2'b10, 3'b011);
+    send_bits({KEY, 2'b00, 2'b00, 3'b000, 1'b1}, 12);
     load();
-    write(2'b10, 2'b00);
-    send_bits({4'b0101, 2'b00, 2'b00}, 8);
+    write(2'b10, 2'b00, 3'b100);
+    send_bits({4'b0101, 2'b00, 2'b00, 3'b111}, 11);
     load();
-    write(2'b00, 2'b00);
+    write(2'b00, 2'b00, 3'b000);
 
     // mixed traffic from a fixed seed
     test_case = "random traffic";
@@ -277,20 +304,20 @@ module atril_treg_tb;
       choice = $unsigned($random(seed)) % 16;
       bits = 16'($random(seed));
       if (choice < 5) begin
-        write(bits[1:0], bits[3:2]);
+        write(bits[1:0], bits[3:2], bits[6:4]);
       end else if (choice < 9) begin
-        count = 6 + $unsigned($random(seed)) % 5;
+        count = 7 + $unsigned($random(seed)) % 6;
         for (int i = 0; i < 4; i++) bits[count-1-i] = KEY[3-i];
         send_bits(bits, count);
         load();
       end else if (choice < 14) begin
-        count = $unsigned($random(seed)) % 13;
+        count = $unsigned($random(seed)) % 15;
         send_bits(bits, count);
         load();
       end else if (choice < 15) begin
         load();
       end else begin
-        count = $unsigned($random(seed)) % 10;
+        count = $unsigned($random(seed)) % 13;
         send_bits(bits, count);
         reset();
       end
