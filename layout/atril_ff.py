@@ -4,21 +4,22 @@ import gdstk
 
 from primitives import (
     NWELL, LI, MET1, NSDM, PSDM, SD, HEAD, rect, via, wire, label, mos, tap, res_block, link,
-    short, chain, write,
+    short, chain, write, fingers,
 )
 
 
 # SUMMING AMPLIFIER
-N_F1 = 39               # R_F1 units; R_F2 is two more of the same
+N_F1 = 55               # R_F1 units at code 0; R_F2 is two more of the same
 N_T = 10                # R_T units
 RING = 0.5              # substrate ring width
-WIDTH = 41.0
+WIDTH = 51.6
 # The centre line of the pair and of the divider. It keeps R_S's risers to the tail bus 0.5 um
 # from the tail's drain strips, which reach the same height.
 XC = 21.9
 
 # DIVIDER UNIT
 F_W, F_L, F_PITCH = 0.35, 10.3, 0.83
+XF = 25.8                           # centre unit of the divider, swn
 
 # TAIL CAPACITOR AND TAIL
 X_CT, Y_CT = 11.0, 1.2
@@ -42,8 +43,18 @@ Y_FN = Y_VIN + 1.6                  # ff_off buffers, divider switch
 
 # LOAD, FEED-FORWARD CAPACITOR, DIVIDER
 X_RL, Y_RL = 1.2, Y_VIN + 0.8
-X_CFF, Y_CFF = 24.3, Y_VIN + 1.5
-Y_F = Y_CFF + 9.0
+# The capacitor's nwell sits on b, 1.37 um from the vin well of the logic row.
+X_CFF, Y_CFF, CFF_W = 23.7, Y_VIN + 2.0, 7.0
+Y_CBAR = Y_CFF + CFF_W + 0.565      # its gate bar, and the swn track
+Y_F = Y_CFF + 9.9
+
+# TRIM
+# Inverter columns after the divider switch, then the three switches, each one finger of
+# 4 um in its own island. Tracks above the row carry rf1_4, rf1_12 and rf1_28 to the
+# divider's drops, above the swn track.
+X_TRIM_INV = (32.6, 33.8, 35.0)
+X_TRIM_SW = (36.6, 38.0, 39.4)
+Y_TRACK = [Y_CBAR + 0.6 * k for k in range(4)]
 
 
 def gate_column(c, x, yn, n_end, p_end, nmos=True, pmos=True):
@@ -170,11 +181,13 @@ def cell_ff():
     link(c, rl[9][0], rl[10][0])
 
     # FEED-FORWARD CAPACITOR
-    mos(c, X_CFF, Y_CFF, "n", 7.5, 1.0, [0, 0], [Y_CFF - 0.5] * 3)
-    y_cbar = Y_CFF + 7.5 + 0.565
+    # A pfet in accumulation: source, drain and its own nwell on b, the gate on swn. The well
+    # tap below the row joins the strips.
+    mos(c, X_CFF, Y_CFF, "p", CFF_W, 1.0, [0, 0], [Y_CFF - 1.0] * 3)
+    tap(c, X_CFF, Y_CFF - 0.8, X_CFF + fingers(2, 1.0), Y_CFF - 0.3, "n", trim=True)
     x_sv = X_CFF + 3.3
-    rect(c, LI, X_CFF + 2.5, y_cbar - 0.085, x_sv, y_cbar + 0.085)
-    via(c, x_sv, y_cbar, "li", "met2")
+    rect(c, LI, X_CFF + 2.5, Y_CBAR - 0.085, x_sv, Y_CBAR + 0.085)
+    via(c, x_sv, Y_CBAR, "li", "met2")
 
     # FF_OFF BUFFERS AND DIVIDER SWITCH
     y_ptap = Y_FN - 0.59
@@ -182,7 +195,7 @@ def cell_ff():
     f1, f2, f3 = 29.0, 30.2, 31.4
     g1 = gate_column(c, f1, Y_FN, [y_ptap, Y_FN + 4.0], [vin_f, None])
     g2 = gate_column(c, f2, Y_FN, [y_ptap, Y_FN + 4.0], [vin_f, None])
-    g3 = gate_column(c, f3, Y_FN, None, [vin_f, y_cbar], nmos=False)
+    g3 = gate_column(c, f3, Y_FN, None, [vin_f, Y_CBAR], nmos=False)
     wire(c, "met1", f1 + 0.585, g1[1], g2[0], g2[1], 0.29)
     wire(c, "met1", f2 + 0.585, g2[1], g3[0], g3[1], 0.29)
     tap(c, 28.3, y_ptap - 0.25, WIDTH - RING, y_ptap + 0.25, "p", trim=True)
@@ -194,42 +207,84 @@ def cell_ff():
     wire(c, "met2", 28.5, vin_f, 28.5, Y_VIN)
     label(c, "met1", g1[0], g1[1], "ff_off", 0.2)
 
+    # TRIM DECODE AND SWITCHES
+    # Each inverter output climbs to its own met2 level and runs right to its switch's gate
+    # bar. The switches' strips rise in met1 to the tracks, sources on the left.
+    out_y = [Y_FN + 3.4, Y_FN + 4.0, Y_FN + 4.6]
+    strip_y = [(Y_TRACK[0], Y_TRACK[1]), (Y_TRACK[1], Y_TRACK[2]), (Y_TRACK[2], Y_TRACK[3])]
+    y_sw = Y_FN + 3.0
+    for k, (xi, xs) in enumerate(zip(X_TRIM_INV, X_TRIM_SW)):
+        pad = gate_column(c, xi, Y_FN, [y_ptap, out_y[k]], [vin_f, None])
+        label(c, "met1", pad[0], pad[1], f"ff_trim{k}", 0.2)
+        _, bars = mos(c, xs, y_sw, "p", 4.0, 0.15, [1], list(strip_y[k]))
+        x_g = xs - 0.4
+        rect(c, LI, x_g - 0.085, bars[1][0] - 0.085, bars[1][2], bars[1][0] + 0.085)
+        via(c, x_g, bars[1][0], "li", "met2")
+        wire(c, "met2", x_g, bars[1][0], x_g, out_y[k])
+        wire(c, "met2", xi + 0.585, out_y[k], x_g, out_y[k])
+    # The divider switch's drain rises through the vin tap row to swn, so the tap is split
+    # around it and its halves are joined in met2.
+    tap(c, f3 + 0.95, vin_f - 0.25, X_TRIM_INV[-1] + 0.9, vin_f + 0.25, "n", trim=True)
+    wire(c, "met2", 28.5, vin_f, X_TRIM_INV[-1] + 0.145, vin_f)
+    x_sw_end = X_TRIM_SW[-1] + fingers(1, 0.15)
+    rect(c, NSDM, X_TRIM_INV[0] - 0.125, Y_FN - 0.125, X_TRIM_INV[-1] + 0.855, Y_FN + 1.125)
+    rect(c, NSDM, f3 + 0.36, vin_f - 0.375, f3 + 0.95, vin_f + 0.375)   # joins the two vin taps' implants
+    rect(c, PSDM, f3 + 0.855, y_sw - 0.125, X_TRIM_INV[-1] + 0.855, y_sw + 2.125)
+    rect(c, PSDM, X_TRIM_SW[0] - 0.125, y_sw - 0.125, x_sw_end + 0.125, y_sw + 4.125)
+    rect(c, NWELL, f3 + 0.91, Y_FN + 1.9, x_sw_end + 0.18, y_sw + 4.18)
+
     # DIVIDER
     # One row of equal units, a dummy at each end. R_F2's two units sit either side of the centre,
-    # and R_F1 folds around them: it starts next to the centre, runs out to the left end, jumps to
-    # the right end and comes back, so that swn and b both stay near the centre.
+    # and R_F1 folds around them: it starts at the centre, runs out to the right end through the
+    # three trim segments, jumps to the left end and comes back, so that swn and b both stay
+    # near the centre and the segments' taps near the trim switches.
     n = N_F1 + 2
     q1, q2 = (n - 2) // 2, n - 1 - (n - 2) // 2
-    x_f = XC - (q1 + 2) * F_PITCH - F_W / 2 if n % 2 else XC - (q1 + 1.5) * F_PITCH - F_W / 2
+    x_f = XF - (q1 + 2) * F_PITCH - F_W / 2 if n % 2 else XF - (q1 + 1.5) * F_PITCH - F_W / 2
     heads = res_block(c, x_f, Y_F, F_W, F_L, n + 2)
     rf = heads[1:-1]
-    order = list(range(q1 + 1, q2)) + list(range(q1 - 1, -1, -1)) + list(range(n - 1, q2, -1))
+    order = list(range(q1 + 1, q2)) + list(range(q2 + 1, n)) + list(range(0, q1))
     first = len(order) % 2             # so that R_F1 ends at the bottom, next to R_F2
     chain(c, rf, order, first)
-    link(c, rf[q2 + 1][0], rf[q2][0])
-    chain(c, rf, [q2, q1], 0)
+    link(c, rf[q1 - 1][0], rf[q1][0])
+    chain(c, rf, [q1, q2], 0)
     for d in (heads[0], heads[-1]):
         short(c, d, 0.25)
     wire(c, "met1", 0, Y_F + 5, heads[0][0][0], Y_F + 5)
     wire(c, "met1", heads[-1][0][0], Y_F + 5, WIDTH - 0.5, Y_F + 5)
 
-    # swn from the first unit down to the switch and the capacitor's gate
+    # swn from the first unit down to the switches and the capacitor's gate
     x_swn, y_swn = rf[order[0]][first]
     via(c, x_swn, y_swn + 0.63, "met1", "met3")
-    wire(c, "met3", x_swn, y_swn + 0.63, x_swn, y_cbar)
-    via(c, x_swn, y_cbar, "met2", "met3")
-    wire(c, "met2", x_swn, y_cbar, f3 + 0.585, y_cbar)
+    wire(c, "met3", x_swn, y_swn + 0.63, x_swn, Y_CBAR)
+    via(c, x_swn, Y_CBAR, "met2", "met3")
+    wire(c, "met2", x_swn, Y_CBAR, X_TRIM_SW[0] + 0.145, Y_CBAR)
+
+    # segment taps after 4 and 12 units down to their tracks; all three lie on the top heads
+    for k, count in ((1, 4), (2, 12)):
+        x_t, y_t = rf[order[count - 1]][(first + count) % 2]
+        via(c, x_t, y_t + 0.63, "met1", "met3")
+        wire(c, "met3", x_t, y_t + 0.63, x_t, Y_TRACK[k])
+        via(c, x_t, Y_TRACK[k], "met2", "met3")
+        wire(c, "met2", x_t, Y_TRACK[k], X_TRIM_SW[k] + 0.145, Y_TRACK[k])
+
+    # the tap after 28 units is the jump from the right end to the left one
+    x_t = X_TRIM_SW[2] + 0.585
+    y_jump = rf[order[27]][1][1] - 0.63
+    via(c, x_t, y_jump, "met2", "met3")
+    wire(c, "met3", x_t, y_jump, x_t, Y_TRACK[3])
+    via(c, x_t, Y_TRACK[3], "met2", "met3")
 
     # b from the last R_F1 unit down to M2's gates and the capacitor
-    x_b, y_b = rf[q2 + 1][0]
+    x_b, y_b = rf[q1 - 1][0]
     via(c, x_b, y_b + 0.63, "met1", "met3")
     wire(c, "met3", x_b, y_b + 0.63, x_b, Y_B)
     via(c, x_b, Y_B, "met2", "met3")
-    via(c, x_b, Y_CFF - 0.5, "met2", "met3")
-    wire(c, "met2", x_b, Y_CFF - 0.5, X_CFF + 2.725, Y_CFF - 0.5)
+    via(c, x_b, Y_CFF - 1.0, "met2", "met3")
+    wire(c, "met2", min(x_b, X_CFF + 0.145), Y_CFF - 1.0, max(x_b, X_CFF + 2.725), Y_CFF - 1.0)
 
     # vcm from R_F2's far end
-    x_vcm, y_vcm = rf[q1][0]
+    x_vcm, y_vcm = rf[q2][0]
     rect(c, MET1, x_vcm - 0.125, Y_F - 0.6, x_vcm + 0.125, y_vcm)
     label(c, "met1", x_vcm, Y_F - 0.4, "vcm", 0.2)
 

@@ -39,4 +39,11 @@ done
 run dr8_pass_off mode --corner ff_hot --at ramp=0 --at iload=0,0.001
 run dr8_ramp mode --corner ff_hot --at ramp=1 --at iload=0,0.001
 
+# feed-forward zero capacitor and trim switches over the input range
+for corner in tt ss_cold ff_hot; do
+  for vdd in 1.65 1.8 1.95; do
+    run zerocap_${corner}_${vdd/./v} zerocap --corner $corner --at vdd=$vdd
+  done
+done
+
 exit $status
