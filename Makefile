@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/atril.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := psr ffoff noise reg step iq function loop tbuf startup
+BENCHES := psr ffoff noise reg step iq function loop tbuf startup powerup release trim
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_BASE ?= python3

@@ -1,10 +1,10 @@
 Atril power-up from a supply ramp, overshoot and settling
 .include ip/atril_ldo.spice
 .include ip/atril_wires.spice
-.param vdd=1.8 iload=0 trise=1e-6 settled=0
+.param vdd=1.8 iload=0 trise=1e-6
 
 * SUPPLY AND REFERENCE
-vsup sup 0 pwl(0 {settled*vdd} {trise} {vdd})
+vsup sup 0 pwl(0 0 {trise} {vdd})
 rsup sup vin 10m
 vref0 ref0 0 1.2
 rref ref0 vref 1k
@@ -33,32 +33,30 @@ catb atb 0 20p
 ratb atb 0 10meg
 
 * TIMES
-* end of the run and start of the settling window, read by the control block
+* end of the run, start of the settling window and of the final value's window
 vtend tend 0 {trise+200u}
 vtlate tlate 0 {trise+100u}
+vtfinal tfinal 0 {trise+180u}
 
 .control
-save vout tend tlate
-
-* SETTLED OUTPUT
-alterparam settled=1
-reset
+save vout tend tlate tfinal
 op
-let vfinal = v(vout)
 let tend = v(tend)
 let tlate = v(tlate)
+let tfinal = v(tfinal)
 
 * RAMP FROM ZERO
-* The output is watched for 200 us after the supply reaches its value. A step of 100 ns at most
-* keeps the fast ramp and the loop's recovery resolved.
-alterparam settled=0
-reset
+* The output is watched for 200 us after the supply reaches its value, and its final value is
+* the mean of the last 20 us. The operating point at ss_cold and no load does not converge with
+* the hold logic in, so the final value comes from the run itself. A step of 100 ns at most keeps
+* the fast ramp and the loop's recovery resolved.
 tran 10n $&op1.tend 0 100n
-let late = time ge op1.tlate
+meas tran vfinal avg v(vout) from=$&op1.tfinal to=$&op1.tend
 meas tran vpeak max v(vout)
-let overshoot_mv = 1000 * (vpeak - op1.vfinal)
-let settle_pct = 100 * vecmax(late * abs(v(vout) - op1.vfinal)) / op1.vfinal
-echo "vfinal_v = $&op1.vfinal"
+let late = time ge op1.tlate
+let overshoot_mv = 1000 * (vpeak - vfinal)
+let settle_pct = 100 * vecmax(late * abs(v(vout) - vfinal)) / vfinal
+echo "vfinal_v = $&vfinal"
 echo "overshoot_mv = $&overshoot_mv"
 echo "settle_pct = $&settle_pct"
 .endc

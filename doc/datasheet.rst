@@ -48,8 +48,8 @@ Pins
      - digital output
      - Test register read-back
 
-The register drives the five analog control inputs of the regulator's top level (ff_off, pass_off,
-atb_en, atb_sel0, atb_sel1). Digital levels are 0 V and vin.
+The register drives the eight analog control inputs of the regulator's top level (ff_off, pass_off,
+atb_en, atb_sel0, atb_sel1, ff_trim0, ff_trim1, ff_trim2). Digital levels are 0 V and vin.
 
 Operating conditions
 --------------------
@@ -82,13 +82,15 @@ Rows that name an input voltage run at that input at every corner, for example t
 Test register
 -------------
 
-The register is loaded by the tester. A frame is 8 bits on sdi, sampled on rising edges of sclk,
-first bit first: key (1010), mode[1:0], node[1:0]. A rising edge of sle takes the frame only if
-exactly 8 bits came in since the last sle or reset and the key is right. Otherwise nothing
-changes, so a cut frame or a noisy bus cannot turn the pass device off. While a frame is shifted
-in, sdo shifts out the present state as a frame (1010, mode, node), one bit after each rising
-edge of sclk. rst_n resets the register to normal mode with the test bus off. It is pulled down in
-atril_tbuf, so an undriven pin holds reset, and the chip's power-on reset must pulse it.
+The register is loaded by the tester. A frame is 11 bits on sdi, sampled on rising edges of sclk,
+first bit first: key (1010), mode[1:0], node[1:0], ff_trim[2:0]. A rising edge of sle takes the
+frame only if exactly 11 bits came in since the last sle or reset and the key is right. Otherwise
+nothing changes, so a cut frame or a noisy bus cannot turn the pass device off. Every frame taken
+loads ff_trim, whatever its mode, so the tester sends the part's trim code in each frame. While a
+frame is shifted in, sdo shifts out the present state as a frame (1010, mode, node, ff_trim), one
+bit after each rising edge of sclk. rst_n resets the register to normal mode with the test bus off
+and ff_trim at 100. It is pulled down in atril_tbuf, so an undriven pin holds reset, and the chip's
+power-on reset must pulse it. The host must reload the trim after every reset.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +126,10 @@ atril_tbuf, so an undriven pin holds reset, and the chip's power-on reset must p
      - 0
      - 1
      - node: 0 fb, 1 err, 2 gate, 3 vcm
+
+ff_trim sets the feed-forward ratio k. Each set bit shorts a segment of R_F1 at its vin end (bit 0
+four units, bit 1 eight, bit 2 sixteen), so R_F1 is 55 - 4 code units of 11.2 kohm and k runs from
+0.72 (code 0) to 1.37 (code 7) times its value at the reset code 4.
 
 The tester's clock is sclk at 10 MHz. sle is pulsed between sclk edges, and the flow's constraints
 put it 25 ns after a falling edge of sclk.

@@ -104,9 +104,11 @@ Findings
    * - DR7
      - medium
      - Key 1010 repeats under a 2-bit shift, so a cut frame can switch the pass device off.
-     - Bit counter; a frame is taken only after exactly 8 sclk edges.
+     - Bit counter; a frame is taken only after exactly one frame's length of sclk edges (8 bits
+       at first, 11 since ff_trim was added).
      - Register bench with every cut length.
-     - Not built yet. The rule stands in the plan; the register is on the pending list.
+     - The register's bench sends cut and long frames of every length from 0 to 14 bits, old
+       8-bit frames and frames of 12 to 33 bits; none is taken (logic_bench, 0 failures).
    * - DR8
      - medium
      - Leaving pass-off or at start-up, the gate falls to 0 V and the output overshoots, then

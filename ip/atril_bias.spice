@@ -51,6 +51,12 @@ xsu vin su bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42
 xsup su vss vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.4 to 1 uA
 xsdet su cni vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it releases only near the running level of cni
 
+* POWER-GOOD
+* pg rises once xsdet pulls su down. su runs at up to 0.73 V at ss_cold and 1.95 V, so the inverter
+* is skewed high, and its nfet stays below threshold there with no static current.
+xpgp pg su vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpgn pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, threshold near 1 V
+
 * OUTPUT FILTERS
 * RC filters on every bias output. The outputs drive gates only, so the resistors carry no current,
 * and the multiplier's own nodes stay small and start fast. vcasp gets the longest time constant

@@ -32,9 +32,9 @@ START_GATE = "su"
 # The filter outputs hold 7 to 14 pF, so a few fF to a net of the other kind shows in their
 # 1 MHz ripple. The cap islands that do not reach their spine run met2 along their gate bar:
 # vbn < vcasn < vref < vcg < z and vbp < d keep those runs clear of the other island's via.
-SPINES = ["vcasp", "vbp", "bp", "cpi", "dg", "hp", "d", "vin", "su",
+SPINES = ["vcasp", "vbp", "bp", "cpi", "dg", "hp", "d", "vin", "su", "pg",
           "vss", "bn", "cni", "sb", "y", "dref", "vbn", "vcasn", "vref", "vcg", "z", "vcm"]
-PORTS_DOWN = ["vbn", "vcasn", "vcm"]
+PORTS_DOWN = ["vbn", "vcasn", "vcm", "pg"]
 PORTS_UP = ["vbp", "vcasp"]
 
 
@@ -216,7 +216,7 @@ def cell_bias():
     y_n = ptap_top + ROW_GAP
     cn = RailChannel(c, y_n + 20.0 + 1.1,
                  ["vbn", "vref", "dref", "vcg", "y", "vcm", "tl", "na", "nb", "sb", "n1", "n2",
-                  "bn", "cni", "vss", "su", "vin", "hp", "dg", "d", "bp", "cpi"], "vss", spine_x)
+                  "bn", "cni", "vss", "su", "pg", "vin", "hp", "dg", "d", "bp", "cpi"], "vss", spine_x)
     cn.pin("vss", X0)     # shield between the quiet tracks and those that follow vin
     x = row(c, cn, X0, y_n, "n", [
         ("dummy", 10.0),
@@ -258,6 +258,7 @@ def cell_bias():
         unit(20.0, ["na", "dg"], "vcg"),                           # xnak
         unit(20.0, ["nb", "y"], "vcg"),                            # xnbk
         unit(20.0, ["vss", "vcm"], "y"),                           # xnsh
+        (0.42, 4.0, ["vss", "pg"], [0], ("su", None)),             # xpgn
     ])
     assert x < xt, x
     cn.draw(spines)
@@ -271,7 +272,7 @@ def cell_bias():
     y_p = well_bottom + 0.3 + BIAS_TAP_H + ROW_GAP
     cp = RailChannel(c, y_p + 20.0 + 1.1,
                  ["vin", "vbn", "vcasn", "vref", "dref", "z", "vcg", "y", "vcm", "bn", "cni",
-                  "vss", "su", "hp", "d", "dg", "bp", "cpi", "vbp", "vcasp"], "vin", spine_x,
+                  "vss", "su", "pg", "hp", "d", "dg", "bp", "cpi", "vbp", "vcasp"], "vin", spine_x,
                  tap=False)
     cp.pin("vss", X0)
     # The islands that feed vcm, vcg and y, and take vbp and vcasp, sit next to the spines.
@@ -298,6 +299,7 @@ def cell_bias():
         (20.0, 1.0, ["vin", None, "vcm"], [1, 0], ("vcasp", "vbp")),               # xps, xpsk
         ("dummy", 20.0),
         "post",
+        (1.0, 1.0, ["vin", "pg"], [0], ("su", None)),                              # xpgp
     ])
     assert x < xt, x
 

@@ -4,8 +4,8 @@ from collections import defaultdict
 import gdstk
 
 from primitives import (
-    NWELL, MET1, SD, BAR_GAP, BAR_H, HEAD, rect, via, wire, label, mos, fingers, bar_y, implant,
-    tie, dummy, tap, res_block, write,
+    NWELL, MET1, MET3, MCON, SD, BAR_GAP, BAR_H, HEAD, Channel, rect, cuts, via, wire, label, mos,
+    fingers, bar_y, implant, tie, dummy, tap, mos_cap, res_block, short, chain_wired, write,
 )
 
 
@@ -17,7 +17,7 @@ PAIR_GATES = ("ABBA", "BAAB")
 PAIR_STRIPS = ("AtBtA", "BtAtB")
 
 # RESISTOR ARRAY, left to right between the two dummies (G gain, L level shift)
-RES_ORDER = "GLGGGLGGGGLG"
+RES_ORDER = "GGLGGGGGLGG"
 RES_W = 0.35
 RES_L = 18.95      # 19.8 kohm a unit at tt, heads included
 
@@ -50,8 +50,78 @@ COLUMNS = {
     "mid1": -3.4, "out": 3.4, "diode": 5.0,
     "pair_l2": -4.2, "pair_l1": -1.4, "pair_r1": 1.4, "pair_r2": 4.2,
     "fold_mid": 0.0, "up_l1": -2.58, "up_r1": 2.58, "up_l2": -4.2, "up_r2": 4.2,
+    "gmid": -5.0, "inp_up": 8.2, "vbn_up": 9.0, "vin_x": 11.6, "vin_far": 51.5,
+    "shield_l": -7.2, "shield_r": 7.2,
 }
 PAIR_SHIELDS = ("pair_l2", "pair_l1", "pair_r1", "pair_r2")
+
+# LAG NETWORK
+R2_UNITS = 18           # 356 kohm
+RES_GAP = 1.5           # between resistor arrays, for the rpm spacing
+CAP_COLUMNS = 8         # fingers of 10 by 10 um in a row
+CAP_ROWS = 8
+SWITCH_GATE_X = -1.0    # the hold switch's gate, which rises to the control channel
+
+# CONTROL
+# Two bands over the lag network, NMOS below and PMOS above, each split by the corridor that the
+# columns rise through and with its channel above it. An island: (wf, l, nets of its source and
+# drain strips, gate net); vss and vin strips drop to the band's tap.
+CORRIDOR = 10.6
+CTRL_NMOS = (
+    [
+        (1.0, 8.0, ["vss", "ef"], "vbn"),              # xefs
+        (1.0, 8.0, ["vss", "wr"], "vbn"),              # xwr
+        (1.0, 8.0, ["vss", "wtail", "vss"], "vbn"),    # xwt
+    ],
+    [
+        (2.0, 1.0, ["wtail", "wa"], "inp"),            # xwa
+        (2.0, 1.0, ["wtail", "wb"], "inn"),            # xwb
+        (2.0, 1.0, ["vin", "ef"], "inp"),              # xef
+        (0.42, 2.0, ["eh", "ef"], "out"),              # xeh
+        (0.42, 1.0, ["vss", "ehi"], "eh"),             # xehn
+        (0.42, 1.0, ["vss", "elo"], "out"),            # xel
+        (0.42, 1.0, ["vss", "wlo"], "wa"),             # xwla
+        (0.42, 1.0, ["vss", "whi"], "wb"),             # xwha
+        (0.42, 1.0, ["vss", "pgb"], "pg"),             # xpgn
+        (0.42, 1.0, ["vss", "tmr"], "pass_off"),       # xrpo
+        (0.42, 1.0, ["vss", "tmr"], "pgb"),            # xrpg
+        (0.42, 1.0, ["vss", "tmr"], "wlo"),            # xrwl
+        (0.42, 1.0, ["vss", "tmr"], "whi"),            # xrwh
+        (0.42, 1.0, ["vss", "tmr"], "elo"),            # xrel
+        (0.42, 1.0, ["vss", "tmr"], "ehi"),            # xreh
+        (0.42, 2.0, ["vss", "tmrb"], "tmr"),           # xi1n
+        (0.42, 1.0, ["vss", "hsw"], "tmrb"),           # xi2n
+    ],
+)
+CTRL_PMOS = (
+    [
+        (0.42, 1.0, ["vin", "whi"], "wb"),                     # xwhp
+        (0.42, 1.0, ["vin", "wlo"], "wa"),                     # xwlp
+        (1.0, 1.0, ["vin", "wb"] * 4, "wr"),                   # xwpb
+        (1.0, 1.0, ["vin", "wa"] * 3 + ["vin"], "wr"),         # xwpa
+        (1.0, 1.0, ["vin", "wr"] * 3, "wr"),                   # xwpr
+    ],
+    [
+        (1.0, 4.0, ["vin", "elo"], "wr"),                      # xelp
+        (1.0, 4.0, ["vin", "eh"], "wr"),                       # xehp
+        (0.42, 1.0, ["vin", "ehi"], "eh"),                     # xehq
+        (0.42, 1.0, ["vin", "pgb"], "pg"),                     # xpgp
+        (1.0, 4.0, ["vin", "tmr"], "wr"),                      # xtc
+        (8.0, 5.0, ["vin", "vin"], "tmr"),                     # xtcap
+        (0.42, 2.0, ["vin", "tmrb"], "tmr"),                   # xi1p
+        (0.42, 1.0, ["vin", "hsw"], "tmrb"),                   # xi2p
+    ],
+)
+NMOS_NETS = ["vbn", "inp", "inn", "out", "vin", "wtail", "ef", "pass_off", "wa", "wb", "wr",
+             "wlo", "whi", "elo", "eh", "ehi", "pgb", "pg", "tmr", "tmrb", "hsw"]
+PMOS_NETS = ["wa", "wb", "wr", "wlo", "whi", "elo", "eh", "ehi", "pgb", "pg", "tmr", "tmrb",
+             "hsw"]
+NMOS_COLUMNS = {"vbn": "vbn_up", "inp": "inp_up", "inn": "inn", "out": "out", "vin": "vin_far"}
+PMOS_COLUMNS = {}
+
+# met3 links in the corridor for the nets of both channels, clear of the columns
+LINKS = {"wa": -5.8, "wb": -5.0, "wr": -4.2, "wlo": -3.4, "whi": -2.6, "elo": -1.8,
+         "pgb": -0.2, "pg": 0.6, "tmr": 1.4, "tmrb": 2.2, "eh": 4.2, "ehi": 5.0}
 
 
 class Block:
@@ -122,7 +192,7 @@ def cell_ea():
     b.track(-X_VSS, X_VSS, yb, "vss_l")
     b.drop("vss_r", yb)
     b.drop("tail", y + 8.5)
-    ea_gate(b, [0.0], bars[1][0], 0.0, 0.0)
+    ea_gate(b, [0.0], bars[1][0], 0.0, 0.0, "vbn_up")
     label(c, "met2", 0.0, bars[1][0], "vbn", TRACK_W)
 
     # INPUT PAIR
@@ -158,7 +228,7 @@ def cell_ea():
             inn_high = bars[0][0]
     for yi in (inn_low, inn_high):
         ea_gate(b, [0.0], yi, X_INN, 0.0, "inn")
-    ea_gate(b, [0.0], inp_y, 0.0, X_PORT)
+    ea_gate(b, [0.0], inp_y, 0.0, X_PORT, "inp_up")
     label(c, "met2", X_PORT, inp_y, "inp", TRACK_W)
     label(c, "met3", X_INN, (inn_low + inn_high) / 2, "inn")
     y = y0 + wf + TAP_GAP
@@ -235,8 +305,9 @@ def cell_ea():
         xs, _ = mos(c, x0, y, "p", wf, l, [0, 0], [ym, yb, ym])
         tie(c, [xs[1]], y + wf, yb)
         b.track(xs[0], xs[2], ym, net)
-    b.track(-X_VIN, X_VIN, yb, "vin_l")
+    b.track(-X_VIN, COLUMNS["vin_x"], yb, "vin_l")
     b.drop("vin_r", yb)
+    b.drop("vin_x", yb)
     y += wf + TAP_GAP
     taps.append(strip(c, y, "n"))
     for sign in (-1, 1):
@@ -292,8 +363,8 @@ def cell_ea():
     y += wf + 1.6
 
     # RESISTORS
-    # Gain and level-shift units joined in series by met2 over their heads: each chain runs
-    # right to left from its bottom end (out, diode) to its top end (mid1).
+    # R1 and level-shift units joined in series by met2 over their heads: each chain runs right to
+    # left from its bottom end (out, diode) to its other end (gmid at the top, mid1 at the bottom).
     n = len(RES_ORDER) + 2
     pitch = RES_W + 0.48
     xr0 = -((n - 1) * pitch + RES_W) / 2
@@ -303,16 +374,14 @@ def cell_ea():
     bottom_y = y + 1.08
     top_y = y + RES_L + 2 * HEAD - 1.08
     segments = {0: [], 1: []}      # per side (bottom, top): (net, x0, x1, head xs, column)
-    mid = []
-    for kind, first in (("G", "out"), ("L", "diode")):
+    for kind, first, last in (("G", "out", "gmid"), ("L", "diode", "mid1")):
         chain = [i + 1 for i, ch in enumerate(RES_ORDER) if ch == kind][::-1]
         hx = [heads[i][0][0] for i in chain]
         segments[0].append((first, hx[0], COLUMNS[first], [hx[0]], first))
         for j in range(len(chain) - 1):
             side = 1 if j % 2 == 0 else 0
             segments[side].append((kind, hx[j + 1], hx[j], [hx[j], hx[j + 1]], None))
-        mid.append(hx[-1])
-    segments[1].append(("mid1", min(mid), COLUMNS["mid1"], mid, "mid1"))
+        segments[len(chain) % 2].append((last, hx[-1], COLUMNS[last], [hx[-1]], last))
     for k, edge in ((0, "vss_l"), (n - 1, "vss_r")):
         for side in (0, 1):
             segments[side].append(("vss", heads[k][0][0], COLUMNS[edge], [heads[k][0][0]], edge))
@@ -339,11 +408,158 @@ def cell_ea():
         for side in ("_l", "_r"):
             b.drop(net + side, yt, "met1")
 
+    # vss shields between the vin columns and the inn and inp columns, over the nwell
+    for yt, net in taps[1:]:
+        if net == "vss":
+            b.drop("shield_l", yt, "met1")
+            b.drop("shield_r", yt, "met1")
+
+    y, switch_gate = lag_network(b, top + RES_GAP)
+    control(b, y, switch_gate)
+
     b.columns()
     label(c, "met3", -X_VSS, EA_TAP_H / 2, "vss")
     label(c, "met3", -X_VIN, (well_y0 + well_y1) / 2, "vin")
     label(c, "met3", COLUMNS["out"], out_y, "out")
     return c
+
+
+def lag_network(b, y):
+    """R2, the lag capacitor across it and the hold switch, from y up. Returns the top and the
+    y of the switch's gate contact."""
+    c = b.c
+
+    # R2
+    # Straight units in series, both ends at the bottom: gmid on the left, mid1 on the right.
+    n = R2_UNITS + 2
+    pitch = RES_W + 0.48
+    heads = res_block(c, -((n - 1) * pitch + RES_W) / 2, y, RES_W, RES_L, n)
+    chain_wired(c, heads[1:-1])
+    yb = heads[1][0][1]
+    for k, net in ((0, "vss_l"), (1, "gmid"), (n - 2, "mid1"), (n - 1, "vss_r")):
+        if net.startswith("vss"):
+            short(c, heads[k], 0.25)
+        hx = heads[k][0][0]
+        via(c, hx, yb, "met1", "met2")
+        b.track(hx, hx, yb, net)
+    y += RES_L + 2 * HEAD
+
+    # vin rises to the control at the block's edge, outside the vss column: beside vbn, out and
+    # mid1 it put 5 fF on err and 4 fF on mid1, and vbn carries the ripple to both tails.
+    b.track(COLUMNS["vin_x"], COLUMNS["vin_far"], y + 0.6, "vin_x")
+    b.drop("vin_far", y + 0.6)
+    b.reach("vss_r", y + 0.6)
+    y += 2.5
+
+    # LAG CAPACITOR
+    # PMOS fingers in one nwell on gmid with their gates on mid1. The gate bars are strapped in
+    # met1, and each row drops onto the mid1 and gmid columns.
+    width = fingers(CAP_COLUMNS, 10.0)
+    x0 = -width / 2
+    well_y0 = y - 1.2
+    for _ in range(CAP_ROWS):
+        tap_y = y + 10.4
+        gy, xa, xb = mos_cap(c, x0, y, "p", 10.0, 10.0, CAP_COLUMNS, tap_y)
+        cuts(c, MCON, xa + 0.1, gy - 0.085, xb - 0.1, gy + 0.085, 0.17, 0.19)
+        rect(c, MET1, xa, gy - 0.115, xb, gy + 0.115)
+        b.drop("mid1", gy, "met1")
+        tap(c, x0, tap_y, x0 + width, tap_y + EA_TAP_H, "n")
+        b.drop("gmid", tap_y + EA_TAP_H / 2, "met1")
+        y = tap_y + EA_TAP_H + 0.9
+
+    # HOLD SWITCH
+    # Two PMOS fingers in the capacitor's nwell: both gmid strips down to the last tap, the mid1
+    # strip to its column, gate up to the control channel.
+    l, wf = 0.15, 3.0
+    xs0 = SWITCH_GATE_X - SD - l / 2
+    ym = y + wf / 2
+    xs, bars = mos(c, xs0, y, "p", wf, l, [0, 0], [None, ym, None])
+    for x in (xs[0], xs[2]):
+        rect(c, MET1, x - 0.115, tap_y + 0.25, x + 0.115, y + 0.1)
+    b.track(xs[1], xs[1], ym, "mid1")
+    gate_y = bars[0][0]
+    via(c, SWITCH_GATE_X, gate_y, "li", "met3")
+    top = y + wf + 0.5
+    rect(c, NWELL, x0 - 0.5, well_y0, x0 + width + 0.5, top)
+    return top, gate_y
+
+
+def ctrl_island(c, ch, x, y0, kind, wf, l, strips, gate, tap_y):
+    """One diffusion of fingers with every gate on the bar above. Rail strips drop to the tap
+    strip below, the others rise to their tracks; the gate rises in met3. Returns the right edge."""
+    rail = "vss" if kind == "n" else "vin"
+    pitch = l + SD
+    xs = [x + i * pitch + SD / 2 for i in range(len(strips))]
+    cols = [None if n == rail else ch.pin(n, xi) for n, xi in zip(strips, xs)]
+    mos(c, x, y0, kind, wf, l, [0] * (len(strips) - 1), cols)
+    for n, xi in zip(strips, xs):
+        if n == rail:
+            rect(c, MET1, xi - 0.115, tap_y + 0.25, xi + 0.115, y0 + 0.1)
+    gx, gy = x + SD + l / 2, y0 + wf + BAR_GAP + BAR_H / 2
+    ty = ch.pin(gate, gx)
+    via(c, gx, gy, "li", "met3")
+    wire(c, "met3", gx, gy, gx, ty)
+    via(c, gx, ty, "met2", "met3")
+    return x + fingers(len(strips) - 1, l)
+
+
+def band(b, tap_y, kind, islands, nets, columns):
+    """One band of islands on both sides of the corridor over a tap strip across the block,
+    with its channel. Returns the channel."""
+    c = b.c
+    gap = 0.65
+    y0 = tap_y + EA_TAP_H + 1.0
+    wf_max = max(d[0] for side in islands for d in side)
+    ch = Channel(c, y0 + wf_max + BAR_GAP + BAR_H + 1.2, nets,
+                 {n: COLUMNS[col] for n, col in columns.items()}, 0.6)
+    left, right = islands
+    widths = [fingers(len(d[2]) - 1, d[1]) for d in left]
+    x = -CORRIDOR - sum(widths) - gap * (len(widths) - 1)
+    x0 = x
+    for d in left:
+        x = ctrl_island(c, ch, x, y0, kind, *d, tap_y) + gap
+    x = CORRIDOR
+    for d in right:
+        x = ctrl_island(c, ch, x, y0, kind, *d, tap_y) + gap
+    x1 = x - gap
+    if kind == "n":
+        tap(c, x0, tap_y, x1, tap_y + EA_TAP_H, "p")
+        b.drop("vss_l", tap_y + EA_TAP_H / 2, "met1")
+    else:
+        x1 = max(x1, COLUMNS["vin_far"] + 0.4)
+        tap(c, x0, tap_y, x1, tap_y + EA_TAP_H, "n")
+        b.drop("vin_far", tap_y + EA_TAP_H / 2, "met1")
+        rect(c, NWELL, x0 - 0.3, tap_y - 0.3, x1 + 0.3, y0 + wf_max + 0.3)
+    return ch
+
+
+def control(b, y, switch_gate):
+    """The window, rail detectors, timer and switch driver over the lag network."""
+    c = b.c
+    chn = band(b, y + 1.8, "n", CTRL_NMOS, NMOS_NETS, NMOS_COLUMNS)
+    chp = band(b, chn.top + 1.5, "p", CTRL_PMOS, PMOS_NETS, PMOS_COLUMNS)
+
+    # links between the channels, and the hold switch's gate through both
+    for net, x in list(LINKS.items()) + [("hsw", SWITCH_GATE_X)]:
+        ya, yb = chn.pin(net, x), chp.pin(net, x)
+        via(c, x, ya, "met2", "met3")
+        via(c, x, yb, "met2", "met3")
+        wire(c, "met3", x, ya, x, yb)
+    wire(c, "met3", SWITCH_GATE_X, switch_gate, SWITCH_GATE_X, chn.y["hsw"])
+
+    for ch, columns in ((chn, NMOS_COLUMNS), (chp, PMOS_COLUMNS)):
+        spines = defaultdict(list)
+        ch.draw(spines)
+        for net, ys in spines.items():
+            for yt in ys:
+                b.reach(columns[net], yt)
+    for net in ("pass_off", "pg"):
+        a, _ = chn.span[net]
+        label(c, "met2", a, chn.y[net], net, TRACK_W)
+
+    # vcm is a port that the amplifier does not use, drawn as a labelled stub
+    rect(c, MET3, -0.15, chp.top + 0.5, 0.15, chp.top + 1.5)
+    label(c, "met3", 0.0, chp.top + 1.0, "vcm")
 
 
 def main(folder):

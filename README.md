@@ -16,20 +16,21 @@ Input is 1.65 to 1.95 V, temperature -40 to 85 C. The reference (1.2 V) and the 
   └─────────────────────────────── fb ◄─────────────────────────────────┘
 
  atril_bias ── vbn vbp vcasn vcasp vcm ──► atril_ea, atril_ff, atril_tbuf
+ atril_bias ── pg ──► atril_ea ◄── pass_off       test register ── ff_trim[2:0] ──► atril_ff
  atril_tbuf ◄── fb, err, gate, vcm     ──► atb pin (20 pF)
 ```
 
 | Cell | Function |
 |---|---|
-| atril_bias | Beta-multiplier constant-g_m bias with start-up, cascode bias voltages, vcm shunt regulator (0.9 V) |
-| atril_ea | Folded-cascode error amplifier, NMOS input, gain set to 17 by a resistor |
-| atril_ff | Summing amplifier: degenerated NMOS pair, M1 into R_L from vin, M2 straight to vin; feed-forward divider with its zero |
+| atril_bias | Beta-multiplier constant-g_m bias with start-up and power-good, cascode bias voltages, vcm shunt regulator (0.9 V) |
+| atril_ea | Folded-cascode error amplifier, NMOS input, mid-band gain set to 17 by a resistor, lag-lead network that triples the DC gain, with its anti-windup hold |
+| atril_ff | Summing amplifier: degenerated NMOS pair, M1 into R_L from vin, M2 straight to vin; feed-forward divider with its zero and its three-bit trim |
 | atril_pass | pfet_01v8 pass device, 2432 um at 0.15 um, output divider, pass-off switch |
 | atril_tbuf | Transmission-gate mux with its decoder and a two-stage Miller buffer to the test pin |
 | atril_ldo | Top level, wires the five cells |
-| atril_treg | Serial test register in SystemVerilog (rtl/), in the vin domain, which drives the five controls |
+| atril_treg | Serial test register in SystemVerilog (rtl/), in the vin domain, which drives the eight controls |
 
-The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb_sel0, atb_sel1 and rst_n. The controls are active high at 0 V or vin. The function bench co-simulates the test register in Icarus through ngspice's d_cosim and enters each mode by a frame. The other benches drive the controls through 1 kohm at their values, since a co-simulated register sits at reset in an .ac or .noise run. The datasheet (doc/datasheet.rst) gives the pins, the register map and every figure at each corner.
+The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb_sel0, atb_sel1, rst_n, ff_trim0, ff_trim1 and ff_trim2. The controls are active high at 0 V or vin. The function bench co-simulates the test register in Icarus through ngspice's d_cosim and enters each mode by a frame. The other benches drive the controls through 1 kohm at their values, since a co-simulated register sits at reset in an .ac or .noise run. The datasheet (doc/datasheet.rst) gives the pins, the register map and every figure at each corner.
 
 ## Results
 
