@@ -163,6 +163,48 @@ cancellation gives 13.4 dB at tt at this input (16.1 dB at 1.8 V, the screen row
 The fast, hot corner gains least, because g_ds/g_m of the pass device rises to 0.21 there while
 the feed-forward gain k stays near 0.14, which the design centres on the typical corner.
 
+Feed-forward trim
+-----------------
+
+The cancellation ratio k depends on g_ds/g_m of the pass device, which runs from 0.11 at ss_cold
+to 0.21 at ff_hot at 20 mA, so a part can be trimmed with ff_trim. The trim search (bench trim)
+steps the eight codes at 20 mA, 1.75 V and 10 mohm, keeps the code with the lowest PSR at 1 MHz,
+and then reads every point of the PSR rows and the screen with that code. A production tester
+finds the code the same way with the screen's ripple source. Figures from the sign-off run of
+commit f92ecd3 on the extracted regulator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code found (model's code)
+     - 4 (4)
+     - @SSCODE@ (3)
+     - 7 (7)
+   * - Worst PSR at 1 MHz over the PSR rows' points
+     - -67.1 dB
+     - @SSPSR@
+     - -70.1 dB
+   * - Worst PSR at 10 kHz over the same points
+     - -74.9 dB
+     - @SSPSR10@
+     - -76.2 dB
+   * - Screen at the corner's input, 20 mA
+     - 26.7 dB
+     - @SSSCR@
+     - 19.4 dB
+   * - Screen at 1.75 V, 20 mA
+     - 25.6 dB
+     - @SSSCR2@
+     - 21.0 dB
+
+The model steps the same codes through the summing amplifier's block bench and predicts the code
+from its own PSR at 1 MHz (figure trim_code of the model bench at 1.75 V). On the extracted regulator of the same run the model names code 4 at tt, 3 at ss_cold and 7 at ff_hot; it agrees with the search at @AGREE@.
+
 Noise
 -----
 
@@ -439,9 +481,10 @@ Test register and its flow
 The register (rtl/atril_treg.sv) has a self-checking Icarus bench around an independent model of
 the register: every mode and node entered and left, cut and long frames, every wrong key, sle
 without clocks, reset in mid-frame and with sle high, back-to-back frames, a frame after a
-rejected one, read-back on sdo bit by bit, and 400 random steps from a fixed seed. It made 6455
-checks with no failure in the sign-off run, and the reset test found no unknown output after reset.
-With the reset value of ff_off planted at 1 (fault_register_reset) the bench reports 949 failures.
+rejected one, read-back on sdo bit by bit, every ff_trim code, old 8-bit frames, and random steps
+from a fixed seed. It made 9776 checks with no failure in the sign-off run of f92ecd3, and the reset
+test found no unknown output after reset. With the reset value of ff_off planted at 1
+(fault_register_reset) the bench reported 1158 failures in a run outside CI.
 
 The kit's stock OpenROAD flow takes the register on sky130_fd_sc_hd (flow/run.sh). The
 constraints give sclk a 100 ns period and sle a clock of the same period that rises 25 ns after
@@ -453,18 +496,18 @@ slow corner (ss, -40 C, 1.60 V, the nearest view below vin's 1.65 V floor) and t
    :header-rows: 1
    :widths: 40 20
 
-   * - Figure (sign-off run of commit 940d4fb)
+   * - Figure (sign-off run of commit f92ecd3)
      - Value
    * - Routing violations
      - 0
    * - Worst setup slack, slow corner
-     - 14.71 ns
+     - 14.19 ns
    * - Worst hold slack, fast corner
-     - 0.214 ns
+     - 0.221 ns
    * - Flip-flops
-     - 27
+     - 36
    * - Cell area
-     - 1266 um2 in a 70 um by 70 um die
+     - 1652 um2 in a 70 um by 70 um die
 
 Layout
 ------

@@ -16,11 +16,12 @@ commit 31c33ee. Rows DR22 and DR23 come from the sign-off run of commit 940d4fb,
 extracted core.
 
 A third round was held on the plan for the whole regulator drawn and for the work after it. It
-added DR24 to DR33. DR31 and DR33 belong to drawing the pass device and the test buffer and are
-entered below. DR24 to DR30 and DR32 review the loop gain, the feed-forward trim and the on-chip
-reference, which are not built yet, and get their rows with that work. DR34 and DR35 are the
-project's own. Rows DR31 to DR35 come from commit c47785c, on which all five blocks are drawn and
-extracted.
+added DR24 to DR33. DR31 and DR33 belong to drawing the pass device and the test buffer. DR26,
+DR27, DR29, DR30 and DR32 review the loop gain and the feed-forward trim and are entered with
+them; their results come from the sign-off run of commit f92ecd3 on the extracted regulator,
+unless a row says schematic. DR24, DR25 and DR28 review the on-chip reference, which is not built
+yet, and get their rows with it. DR34 and DR35 are the project's own. Rows DR31 and DR33 to DR35
+come from commit c47785c, on which all five blocks are drawn and extracted.
 
 Findings
 --------
@@ -266,6 +267,52 @@ Findings
        own row model_ffoff.
      - model_agreement 0.000 to 0.003 dB at every corner and input. model_ffoff reads 15.9 dB,
        and fault_rf1_half_model brings it to 4.5 dB, so the fault fails the model's row.
+   * - DR26
+     - high
+     - The reference runs at reset, so the quiescent-current row includes it, and a mirrored
+       power-good branch would add about 5 uA to a row that reads 270 uA of 300.
+     - Power-good is the bias start-up node su through an inverter whose nfet stays below
+       threshold while su sits low, so it takes no static current. The reference's own 15 uA
+       waits for the reference.
+     - iq at tt with the power-good and the hold logic in.
+     - @IQ@
+   * - DR27
+     - high
+     - A hold tied to pass_off alone lets the lag-lead capacitor wind up: after pass_off clears the
+       output falls and err rails for about 10 us, and a slow supply ramp leaves the pass device in
+       dropout with fb close to inp while err is railed.
+     - The hold switch shorts the lag network while pass_off is high, until power-good, while fb
+       is outside a window of about -2% to +4% around inp, while err sits at either rail, and for
+       at least 20 us (22 to 28 us over the corners) after the last of these clears.
+     - Own rows powerup_overshoot and powerup_settling (1 us, 100 us and 1 ms ramps, no load and
+       1 mA) and release_overshoot and release_settling (50 us of pass_off at 1.65 V, no load,
+       1 mA and 20 mA), every corner; fault_hold_switch must fail powerup_overshoot.
+     - Power-up overshoot 6.2 mV at worst (ff_hot, 1 mA, 1 us ramp), under 0.1 mV at
+       ss_cold; pass-off release 9.0 mV at worst (ff_hot, no load), 5.9 mV at ss_cold and 20 mA;
+       the output within 0.55% of its final value 100 us after each event. On the schematic,
+       fault_hold_switch gives 52.5 mV at ff_hot (1 mA, 1 us) and 33 to 50 mV on the 1 us and
+       100 us ramps at tt and ff_hot.
+   * - DR29
+     - high
+     - The zero capacitor xcff, an nfet with its gate near vin and its source and drain at b,
+       sits at its threshold, so its capacitance falls with the input and the corner.
+     - xcff is a pfet_01v8 (14 um by 1 um) in accumulation, its gate on swn and its source,
+       drain and nwell on b.
+     - Review bench zerocap at every corner at 1.65, 1.8 and 1.95 V (``make review``).
+     - On the schematic the new device reads 106 to 112 fF at tt, 109 to 114 fF at ss_cold and
+       103 to 110 fF at ff_hot over 1.65 to 1.95 V, within 5% everywhere. The old one read 86 to
+       110 fF at tt and 77 to 111 fF at ss_cold (gate capacitance with overlap, so above the
+       92 and 55 fF that the review quoted for the channel alone). PSR at 1 MHz on the schematic
+       moved from -69.8 to -70.7 dB at tt and by under 0.1 dB at the other corners.
+   * - DR30
+     - high
+     - Regulation over 20 mismatch samples at ff_hot read 0.83% to 0.99% against 1%, and no row
+       held regulation over mismatch.
+     - The lag-lead network with the hold of DR27 triples the loop's DC gain. Own row
+       regulation_mismatch: 20 samples at ff_hot to the specification's 1%, with 0.5% at every
+       corner as the design target.
+     - regulation at every corner and regulation_mismatch, extracted.
+     - @REG@
    * - DR31
      - medium
      - ff_pole is 5.79 MHz at ss_cold against 5 MHz with about 2.8 pF on the gate. More than
@@ -278,6 +325,14 @@ Findings
        the finished cell (135 fF to vin, 53 fF to out). Sign-off run of c47785c: ff_pole
        5.56 MHz at ss_cold (6.02 at tt, 6.72 at ff_hot), loop_stability 66.1 deg at worst
        (ss_cold, 20 mA, 10 mohm).
+   * - DR32
+     - medium
+     - A trim switch at a node near 0.9 V is off at ss_cold and 1.65 V.
+     - The three ff_trim segments sit at the vin end of R_F1, so every switch's source is within
+       0.22 V of vin. The switches are pfet_01v8 of 4 um with their gates pulled to vss.
+     - Review bench zerocap (switch on-resistance at code 7) and the trim search at every corner.
+     - On the schematic each switch reads 1.08 kohm at ss_cold and 1.65 V (2.2%, 1.1% and 0.6%
+       of its 4, 8 and 16 unit segment), 0.87 kohm at tt and 0.74 kohm at ff_hot. @TRIM@
    * - DR33
      - low
      - Review benches that read devices by name (ffdev, passop, mode, biasop) were listed in

@@ -82,6 +82,52 @@ about 0.9 nF of MOS capacitor (some 0.1 mm2) with the 180 kohm that sets the mid
 clean anti-windup needs a signal that marks power-up and pass-off, routed to the error amplifier,
 which changes the block's ports. We leave the margin as it is and list it as pending.
 
+The network came back once the error amplifier had a power-good input from the bias and the
+pass_off control. A hold switch shorts the 356 kohm and its capacitor whenever the loop cannot be
+in regulation: while pass_off is high, until power-good has risen, while fb is outside a window
+of about -2% to +4% around inp, while err sits at either rail, and for at least 20 us after the
+last of these clears. The windup rows (power-up from 1 us, 100 us and 1 ms ramps, pass-off
+release at 1.65 V) now hold, and regulation reads 0.19% to 0.31% over the corners on the
+schematic. What failed on the way:
+
+* The first hold switch was a low-threshold PMOS, which is not one of the specification's devices.
+  A standard PMOS of 20 um in the nwell of the capacitor's node gave 7 kohm at ss_cold, but off,
+  with its gate at vin, its overlap put 0.4% to 0.8% of the input ripple on err. Two fingers of
+  3 um give about 23 kohm at ss_cold, which still holds every windup row, and err's ripple
+  stays at 0.05% to 0.28% on the schematic.
+* The window detectors first took their pull-up bias from vbp. Every fF from vbp to a node other
+  than vin put about 0.1% of the input ripple on err, and the timer's capacitor to vss put 1.4%.
+  The timer's capacitor now goes to vin and the pull-ups have their own mirror.
+* With the hold logic in, the regulator's operating point at ss_cold and no load did not always
+  converge from a supply at its full value. The power-up bench therefore takes the output's final
+  value from the mean of its own last 20 us and not from an operating point.
+
+Noise of the folding sources
+----------------------------
+
+The stretch noise row (35 uVrms) misses at 39.1 uVrms at tt and 43.7 at ff_hot. The folding
+sources and their mirror are the largest contributor (23.9 uV at tt). We tried one change on the
+schematic of f3f399b: the folding sources at four times their gate area (W 80 um, L 2 um in place
+of 30 um at 1 um), with W set so that the no-load output at tt stays where it was.
+
+* Noise fell from 39.1 to 38.2 uVrms at tt, from 36.0 to 35.0 at ss_cold and from 43.8 to
+  43.5 at ff_hot, so the row still misses at every corner but ss_cold.
+* The longer devices no longer track the bias unit at L = 1 um over the corners. The no-load
+  output at 1.8 V at ff_hot moved from 1.4217 to 1.4244 V, 0.2 points further from 1.4 V.
+
+The change was not kept: it gains at most 1 uV, costs about 300 um2, and moves the output's
+spread the wrong way. The row stays on the pending list.
+
+Trimmed screen at 1.65 V
+------------------------
+
+The trim search picks its code at 1.75 V and 20 mA, where the PSR rows start. At ss_cold it
+picks code 4, and the screen taken at the corner's own input (1.65 V, 20 mA), as the screen row
+takes it, reads 10.5 dB on the schematic against 12 dB. At 1.75 V the same code gives 28.1 dB. At
+1.65 V and 20 mA the pass device at ss_cold is close to the end of its headroom, where its g_ds
+and g_m move apart fastest, so one code cannot centre both inputs. The row stays on the pending
+list with its figure.
+
 Error amplifier bench at the wrong operating point
 --------------------------------------------------
 

@@ -34,7 +34,7 @@ The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb
 
 ## Results
 
-All figures come from one run of `signoff run signoff/atril.toml` on commit c47785c, with all five blocks drawn (`make gds`) and extracted by Magic with wiring capacitance, so every whole-regulator row runs on the extracted regulator. Only the wires between the blocks are estimates (ip/atril_wires.spice), since the top level is a schematic. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
+The first two tables come from one run of `signoff run signoff/atril.toml` on commit c47785c, before the error amplifier's lag-lead network with its anti-windup hold, the feed-forward trim and the new zero capacitor were added. The sign-off run of commit f92ecd3 in a clean-clone CI run, with those parts drawn and extracted, read: regulation 0.19% to 0.31% (ff_hot), output noise 28.2 uVrms at tt and 29.8 at ff_hot (the stretch row of 35 uVrms is now met), PSR at 1 MHz -58.0 dB at worst (ff_hot, 20 mA, 1.75 V), PSR at 10 kHz -60.4 dB (ss_cold, 1 mA), loop phase margin 61.6 deg (ss_cold, 20 mA), summing pole 5.55 MHz (ss_cold), step 4.9 mV, quiescent current 270.8 uA, the feed-forward screen 23.1 dB over ten samples, and the whole regulator from a supply ramp -49.4 dB at tt. In that run the screen through the test register at tt read -5.7 dB and one error-amplifier point at ss_cold did not converge; both are on the pending list. In the c47785c run, with all five blocks drawn (`make gds`) and extracted by Magic with wiring capacitance, so every whole-regulator row runs on the extracted regulator. Only the wires between the blocks are estimates (ip/atril_wires.spice), since the top level is a schematic. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -72,9 +72,9 @@ Each block also has its own configuration of kind analog (signoff/atril_ea.toml,
 | atril_pass | regulation | 0.91% (ff_hot) | 3,323 um2 | 995 fF, of which 198 fF on the gate |
 | atril_tbuf | test buffer phase margin | 65.1 deg (ff_hot) | 8,269 um2 | 1,016 fF |
 
-Regulation has 9% of margin at ff_hot, which is still thin. What was tried to widen it is recorded under "Regulation margin" in the design failures. The divider senses out at the out pin, where the load connects, so the drop along the pass device's straps lies inside the loop. With the pass device's wire resistance extracted as well, regulation at ss_cold moves from 0.560% to 0.577% (one run outside CI, design review DR34).
+The lag-lead network in the error amplifier triples the loop's DC gain below a few kHz, and its anti-windup hold keeps the capacitor shorted whenever the loop cannot be in regulation, so regulation now has about 70% of margin at the worst corner. The design target is 0.5% at every corner. How the network first wound up, and what the hold needed, is recorded under "Regulation margin" in the design failures. The divider senses out at the out pin, where the load connects, so the drop along the pass device's straps lies inside the loop. With the pass device's wire resistance extracted as well, regulation at ss_cold moves from 0.560% to 0.577% (one run outside CI, design review DR34).
 
-The configuration also holds the project's own rows. Every one is met in the same run except the error amplifier's supply ripple, which is on the pending list:
+The configuration also holds the project's own rows. The rows down to the resistor noise come from the c47785c run, where every one was met except the error amplifier's supply ripple; the rows below it come from the f92ecd3 run:
 
 | Own row | Limit | Worst |
 |---|---|---|
@@ -90,6 +90,15 @@ The configuration also holds the project's own rows. Every one is met in the sam
 | Screen through the test register: 1 MHz ripple with feed-forward off against on in one transient, tt | at least 12 dB | 18.2 dB |
 | The model's prediction of the screen, 1 MHz, 20 mA, tt | at least 12 dB | 16.4 dB |
 | res_high_po noise against 4kTR | 0.9 to 1.1 | 1.00 |
+| Regulation over 20 mismatch samples, ff_hot (design target 0.5% at every corner) | at most 1% | 0.29% to 0.33% |
+| Overshoot at power-up from 1 us, 100 us and 1 ms ramps, no load and 1 mA | at most 30 mV | 6.2 mV (ff_hot, 1 mA, 1 us) |
+| Output within 1% of its final value from 100 us after the ramp | at most 1% | 0.12% (ff_hot, no load) |
+| Overshoot after 50 us of pass_off, 1.65 V, no load to 20 mA | at most 30 mV | 9.0 mV (ff_hot, no load) |
+| Output within 1% of its final value from 100 us after the release | at most 1% | 0.55% (ff_hot, no load) |
+| PSR at 1 MHz with the searched ff_trim code, every point of the PSR rows | at most -60 dB | @TPSR@ |
+| PSR at 10 kHz with the searched code | at most -50 dB | @TPSR10@ |
+| Feed-forward screen with the searched code, at the corner's input | at least 12 dB | @TSCR@ |
+| PSR at 1 MHz with the code searched on each of 10 mismatch samples, ff_hot | at most -60 dB | @TMC@ |
 
 Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (3.8 dB) and the model's own row (4.3 dB), and the register reset with ff_off set fails the register's bench (949 failures). A fourth, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
 
