@@ -183,27 +183,27 @@ commit f92ecd3 on the extracted regulator:
      - ff_hot
    * - Code found (model's code)
      - 4 (4)
-     - @SSCODE@ (3)
+     - 3 (3)
      - 7 (7)
    * - Worst PSR at 1 MHz over the PSR rows' points
      - -67.1 dB
-     - @SSPSR@
+     - -62.1 dB
      - -70.1 dB
    * - Worst PSR at 10 kHz over the same points
      - -74.9 dB
-     - @SSPSR10@
+     - -65.7 dB
      - -76.2 dB
    * - Screen at the corner's input, 20 mA
      - 26.7 dB
-     - @SSSCR@
+     - 9.2 dB
      - 19.4 dB
    * - Screen at 1.75 V, 20 mA
      - 25.6 dB
-     - @SSSCR2@
+     - 26.0 dB
      - 21.0 dB
 
 The model steps the same codes through the summing amplifier's block bench and predicts the code
-from its own PSR at 1 MHz (figure trim_code of the model bench at 1.75 V). On the extracted regulator of the same run the model names code 4 at tt, 3 at ss_cold and 7 at ff_hot; it agrees with the search at @AGREE@.
+from its own PSR at 1 MHz (figure trim_code of the model bench at 1.75 V). On the extracted regulator of the same run the model names code 4 at tt, 3 at ss_cold and 7 at ff_hot; it agrees with the search at every corner.
 
 Noise
 -----

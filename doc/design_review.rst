@@ -275,7 +275,7 @@ Findings
        threshold while su sits low, so it takes no static current. The reference's own 15 uA
        waits for the reference.
      - iq at tt with the power-good and the hold logic in.
-     - @IQ@
+     - Quiescent current 270.8 uA at tt with the power-good inverter and the hold logic in (270.2 uA before), against 300 uA.
    * - DR27
      - high
      - A hold tied to pass_off alone lets the lag-lead capacitor wind up: after pass_off clears the
@@ -312,7 +312,7 @@ Findings
        regulation_mismatch: 20 samples at ff_hot to the specification's 1%, with 0.5% at every
        corner as the design target.
      - regulation at every corner and regulation_mismatch, extracted.
-     - @REG@
+     - Regulation 0.23% at tt, 0.19% at ss_cold and 0.31% at ff_hot (0.67, 0.56 and 0.91% before); regulation_mismatch 0.29% to 0.33% over 20 samples at ff_hot. The lowest loop phase margin fell from 66.1 to 61.6 deg (ss_cold, 20 mA).
    * - DR31
      - medium
      - ff_pole is 5.79 MHz at ss_cold against 5 MHz with about 2.8 pF on the gate. More than
@@ -332,7 +332,7 @@ Findings
        0.22 V of vin. The switches are pfet_01v8 of 4 um with their gates pulled to vss.
      - Review bench zerocap (switch on-resistance at code 7) and the trim search at every corner.
      - On the schematic each switch reads 1.08 kohm at ss_cold and 1.65 V (2.2%, 1.1% and 0.6%
-       of its 4, 8 and 16 unit segment), 0.87 kohm at tt and 0.74 kohm at ff_hot. @TRIM@
+       of its 4, 8 and 16 unit segment), 0.87 kohm at tt and 0.74 kohm at ff_hot. The trim search in the sign-off run of f92ecd3 found code 4 at tt, 3 at ss_cold and 7 at ff_hot (the model names the same codes), with the worst trimmed PSR at 1 MHz -62.1 dB (ss_cold) against -60 dB.
    * - DR33
      - low
      - Review benches that read devices by name (ffdev, passop, mode, biasop) were listed in

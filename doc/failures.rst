@@ -122,8 +122,9 @@ Trimmed screen at 1.65 V
 ------------------------
 
 The trim search picks its code at 1.75 V and 20 mA, where the PSR rows start. At ss_cold it
-picks code 4, and the screen taken at the corner's own input (1.65 V, 20 mA), as the screen row
-takes it, reads 10.5 dB on the schematic against 12 dB. At 1.75 V the same code gives 28.1 dB. At
+picks code 3 on the extracted regulator (sign-off run of f92ecd3), and the screen taken at the
+corner's own input (1.65 V, 20 mA), as the screen row takes it, reads 9.2 dB against 12 dB. At
+1.75 V the same code gives 26.0 dB. At
 1.65 V and 20 mA the pass device at ss_cold is close to the end of its headroom, where its g_ds
 and g_m move apart fastest, so one code cannot centre both inputs. The row stays on the pending
 list with its figure.

@@ -95,10 +95,10 @@ The configuration also holds the project's own rows. The rows down to the resist
 | Output within 1% of its final value from 100 us after the ramp | at most 1% | 0.12% (ff_hot, no load) |
 | Overshoot after 50 us of pass_off, 1.65 V, no load to 20 mA | at most 30 mV | 9.0 mV (ff_hot, no load) |
 | Output within 1% of its final value from 100 us after the release | at most 1% | 0.55% (ff_hot, no load) |
-| PSR at 1 MHz with the searched ff_trim code, every point of the PSR rows | at most -60 dB | @TPSR@ |
-| PSR at 10 kHz with the searched code | at most -50 dB | @TPSR10@ |
-| Feed-forward screen with the searched code, at the corner's input | at least 12 dB | @TSCR@ |
-| PSR at 1 MHz with the code searched on each of 10 mismatch samples, ff_hot | at most -60 dB | @TMC@ |
+| PSR at 1 MHz with the searched ff_trim code, every point of the PSR rows | at most -60 dB | -62.1 dB (ss_cold, code 3); -67.1 at tt (code 4), -70.1 at ff_hot (code 7) |
+| PSR at 10 kHz with the searched code | at most -50 dB | -65.7 dB (ss_cold) |
+| Feed-forward screen with the searched code, at the corner's input | at least 12 dB | 9.2 dB (ss_cold, 1.65 V), missed; 26.7 at tt, 19.4 at ff_hot |
+| PSR at 1 MHz with the code searched on each of 10 mismatch samples, ff_hot | at most -60 dB | -66.5 dB (code 7 on every sample) |
 
 Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (3.8 dB) and the model's own row (4.3 dB), and the register reset with ff_off set fails the register's bench (949 failures). A fourth, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
 
