@@ -98,6 +98,12 @@ schematic. What failed on the way:
 * The window detectors first took their pull-up bias from vbp. Every fF from vbp to a node other
   than vin put about 0.1% of the input ripple on err, and the timer's capacitor to vss put 1.4%.
   The timer's capacitor now goes to vin and the pull-ups have their own mirror.
+* The fb window first had pfet diodes as the pair's loads, which put 1.1% to 2.3% of the input
+  ripple on err through the pair's overlap on fb. Its drains are now held up by mirrored shares
+  of its tail and sit at vin in range.
+* The high-rail detector on the window's own tail latched the window low at DC. It now compares
+  err with a follower of inp. Acting on the timer node directly, it charged the timer as soon as
+  pass_off cleared and cut the hold to 1 to 3 us.
 * With the hold logic in, the regulator's operating point at ss_cold and no load did not always
   converge from a supply at its full value. The power-up bench therefore takes the output's final
   value from the mean of its own last 20 us and not from an operating point.
