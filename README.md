@@ -100,7 +100,7 @@ The configuration also holds the project's own rows. The rows down to the resist
 | Feed-forward screen with the searched code, at the corner's input | at least 12 dB | 9.2 dB (ss_cold, 1.65 V), missed; 26.7 at tt, 19.4 at ff_hot |
 | PSR at 1 MHz with the code searched on each of 10 mismatch samples, ff_hot | at most -60 dB | -66.5 dB (code 7 on every sample) |
 
-Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (3.8 dB) and the model's own row (4.3 dB), and the register reset with ff_off set fails the register's bench (949 failures). A fourth, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
+Three planted faults run in the same configuration, and each fails its row: R_F1 at half its value fails the screen (3.8 dB) and the model's own row (4.3 dB), and the register reset with ff_off set fails the register's bench (949 failures). The hold switch's driver that never pulls low (fault_hold_switch) runs there too and must fail the power-up overshoot row (52.5 mV on the schematic). A further fault, the bias start-up device that never fires, and a fifth, one drain of the error amplifier's pair strapped to the other side in the layout, run in the bias's and the amplifier's own configurations.
 
 ## Behavioural model
 
