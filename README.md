@@ -34,7 +34,7 @@ The top-level ports are vin, vss, vout, vref, atb, ff_off, pass_off, atb_en, atb
 
 ## Results
 
-The first two tables come from one run of `signoff run signoff/atril.toml` on commit c47785c, before the error amplifier's lag-lead network with its anti-windup hold, the feed-forward trim and the new zero capacitor were added. The sign-off run of commit f92ecd3 in a clean-clone CI run, with those parts drawn and extracted, read: regulation 0.19% to 0.31% (ff_hot), output noise 28.2 uVrms at tt and 29.8 at ff_hot (the stretch row of 35 uVrms is now met), PSR at 1 MHz -58.0 dB at worst (ff_hot, 20 mA, 1.75 V), PSR at 10 kHz -60.4 dB (ss_cold, 1 mA), loop phase margin 61.6 deg (ss_cold, 20 mA), summing pole 5.55 MHz (ss_cold), step 4.9 mV, quiescent current 270.8 uA, the feed-forward screen 23.1 dB over ten samples, and the whole regulator from a supply ramp -49.4 dB at tt. In that run the screen through the test register at tt read -5.7 dB and one error-amplifier point at ss_cold did not converge; both are on the pending list. In the c47785c run, with all five blocks drawn (`make gds`) and extracted by Magic with wiring capacitance, so every whole-regulator row runs on the extracted regulator. Only the wires between the blocks are estimates (ip/atril_wires.spice), since the top level is a schematic. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
+The first two tables come from one run of `signoff run signoff/atril.toml` on commit c47785c, before the error amplifier's lag-lead network with its anti-windup hold, the feed-forward trim and the new zero capacitor were added. The sign-off run of commit f92ecd3 in a clean-clone CI run, with those parts drawn and extracted, read: regulation 0.19% to 0.31% (ff_hot), output noise 28.2 uVrms at tt and 29.8 at ff_hot (the stretch row of 35 uVrms is now met), PSR at 1 MHz -58.0 dB at worst (ff_hot, 20 mA, 1.75 V), PSR at 10 kHz -60.4 dB (ss_cold, 1 mA), loop phase margin 61.6 deg (ss_cold, 20 mA), summing pole 5.55 MHz (ss_cold), step 4.9 mV, quiescent current 270.8 uA, the feed-forward screen 23.1 dB over ten samples, and the whole regulator from a supply ramp -49.4 dB at tt. In that run the screen through the test register at tt read -5.7 dB, and one error-amplifier point at ss_cold did not converge and gave no figure; both are on the pending list. In the c47785c run, with all five blocks drawn (`make gds`) and extracted by Magic with wiring capacitance, so every whole-regulator row runs on the extracted regulator. Only the wires between the blocks are estimates (ip/atril_wires.spice), since the top level is a schematic. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 85 C, low). Supply-dependent rows also run at the input voltages that they name. The worst value is over every corner and condition of the row.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
