@@ -127,6 +127,9 @@ power-on reset must pulse it. The host must reload the trim after every reset.
      - 1
      - node: 0 fb, 1 err, 2 gate, 3 vcm
 
+The tester takes the screen's ripple only after the anti-windup hold has let go, which is well
+after the output has settled.
+
 ff_trim sets the feed-forward ratio k. Each set bit shorts a segment of R_F1 at its vin end (bit 0
 four units, bit 1 eight, bit 2 sixteen), so R_F1 is 55 - 4 code units of 11.2 kohm and k runs from
 0.72 (code 0) to 1.37 (code 7) times its value at the reset code 4.
@@ -137,19 +140,33 @@ put it 25 ns after a falling edge of sclk.
 Electrical characteristics
 --------------------------
 
+The table is of the sign-off run of commit c47785c (``signoff run signoff/atril.toml``) on the
+extracted regulator, before the error amplifier's lag-lead network with its anti-windup hold, the
+feed-forward trim and the new zero capacitor were added. The sign-off run of commit f92ecd3, with
+those parts drawn and extracted, read: regulation 0.19% to 0.31% (ff_hot), output noise
+28.2 uVrms at tt and 29.8 at ff_hot (so the stretch row of 35 uVrms is met), PSR at 1 MHz
+-58.0 dB at worst (ff_hot, 20 mA, 1.75 V), PSR at 10 kHz -60.4 dB (ss_cold, 1 mA), loop phase
+margin 61.6 deg (ss_cold, 20 mA), summing pole 5.55 MHz (ss_cold), step 4.9 mV, quiescent
+current 270.8 uA, the feed-forward screen 23.1 dB over ten samples, and the whole regulator from
+a supply ramp -49.4 dB at tt. Of its new own rows, the power-up overshoot read 6.2 mV and the
+pass-off release overshoot 9.0 mV at worst (both ff_hot), and regulation over 20 mismatch samples
+at ff_hot 0.29% to 0.33%; the trimmed figures are under Feed-forward trim below.
+
 The table gives every row of the specification and of the project's own design targets, with the
 worst figure at each corner over the row's loads, inputs and ESR ends. A blank cell is a corner
 that the row does not run at: the specification states those rows at the typical corner, or the
-bench is digital, or the row is a mismatch run at the corner that it names. All figures come from
-the sign-off run of commit c47785c (``signoff run signoff/atril.toml``) on the extracted
-regulator. The register rows come from Icarus and the stock OpenROAD flow in the same run.
+bench is digital, or the row is a mismatch run at the corner that it names. The register rows
+come from Icarus and the stock OpenROAD flow in the same run.
 
 .. include:: datasheet_rows.rst
 
-The supply ripple at err (0.30 to 0.70% over every corner, input and load, against the 0.2% design
-target) is the one row missed. It is a design target of the error amplifier, not a row of the
-specification, and the PSR rows that it serves hold with 7 dB (10 kHz) and 15 dB (1 MHz) to spare.
-The attempts to meet it are recorded in the design failures and on the pending list.
+In the c47785c run the supply ripple at err (0.30 to 0.70% over every corner, input and load,
+against the 0.2% design target) was the one row missed. It is a design target of the error
+amplifier, not a row of the specification, and the PSR rows that it serves held with 7 dB
+(10 kHz) and 15 dB (1 MHz) to spare. The attempts to meet it are recorded in the design failures.
+In the f92ecd3 run it reads 0.30 to 0.61%, with one more point at 84% where the operating point
+did not converge, and the screen through the register at tt and the trimmed screen at ss_cold and
+1.65 V are missed as well; Open items below lists them.
 
 Supply rejection
 ----------------
@@ -211,10 +228,15 @@ Noise
 .. image:: figures/noise.png
 
 Output noise density at 10 mA on the extracted regulator (``make datasheet`` on commit c47785c,
-bench noise). The breakdown below comes from .noise on the schematic (``make noise-parts`` on
-commit 152a318, whose circuits are those of c47785c), because extraction renames the devices.
-The schematic's totals are within 0.1 uVrms of the extracted regulator's (39.1, 36.0 and
-43.7 uVrms).
+bench noise). In the sign-off run of commit f92ecd3, with the lag-lead network and its hold, the
+trim and the new zero capacitor drawn and extracted, the output noise from 10 Hz to 100 kHz at
+10 mA reads 28.2 uVrms at tt and 29.8 uVrms at ff_hot, the worst corner, so the stretch row of
+35 uVrms is met.
+
+The breakdown below is of the circuit before those parts. It comes from .noise on the schematic
+(``make noise-parts`` on commit 152a318, whose circuits are those of c47785c), because extraction
+renames the devices. The schematic's totals are within 0.1 uVrms of the extracted regulator's of
+c47785c (39.1, 36.0 and 43.7 uVrms).
 
 .. list-table::
    :header-rows: 1
@@ -261,12 +283,9 @@ The schematic's totals are within 0.1 uVrms of the extracted regulator's (39.1, 
      - 35.9
      - 43.8
 
-The input pair's noise is 83 to 87% flicker noise, but the pair is not the largest contributor:
-the folding sources, the bias and the cascodes together carry three quarters of the power. The
-stretch row of 35 uVrms is missed at every corner. At tt it would need 17.4 uVrms less, which is
-53% of the folding sources' power or 92% of the bias's alone. At ff_hot 26.3 uVrms must go, more
-than any one contributor holds, so the folding sources, the bias lines' filters and the cascodes
-would all have to be quieter. No design change has been tried for the stretch row.
+In that circuit the input pair's noise is 83 to 87% flicker noise, but the pair is not the
+largest contributor: the folding sources, the bias and the cascodes together carry three quarters
+of the power.
 
 Load step and start-up
 ----------------------
@@ -287,14 +306,19 @@ normal). The output comes within 2% of 1.4 V at 21.7 us at tt, 43.2 us at ss_col
 ff_hot, without overshoot, as the bias starts and the summing tail comes up through its RC. After
 the pass device is turned on again it is back within 2% in 7.5 us at tt, 13.6 us at ss_cold and
 4.5 us at ff_hot, having fallen to 1.32, 1.27 and 1.35 V, because the tail restarts through the
-same RC. The 1 MHz ripple at the output reads -70.5 dB at tt with the feed-forward on and
--52.3 dB with it off, a screen of 18.2 dB taken through the register (11.4 dB at ss_cold and 8.7 dB
-at ff_hot, where no row applies).
+same RC. In that run the 1 MHz ripple at the output read -70.5 dB at tt with the feed-forward on
+and -52.3 dB with it off, a screen of 18.2 dB taken through the register.
+
+With the lag-lead network and its hold (sign-off run of commit f92ecd3, extracted), the same
+sequence gives -49.4 dB at tt with the feed-forward on and -55.1 dB with it off, a screen of
+-5.7 dB. In this sequence the feed-forward-on window ends while the anti-windup hold lets go, so
+these figures describe the release. The PSR rows and the screen are steady-state figures, taken
+after the hold has let go.
 
 Mismatch
 --------
 
-Ten fixed-seed samples on the extracted regulator, from the same sign-off run:
+Ten fixed-seed samples on the extracted regulator, from the sign-off run of commit c47785c:
 
 .. list-table::
    :header-rows: 1
@@ -563,10 +587,23 @@ capacitance between n1, n2 and atb.
 Open items
 ----------
 
-The pending list (signoff/pending) holds what is not met:
+The pending list (signoff/pending) holds what is not met or not built. Figures are from the
+sign-off run of commit f92ecd3 on the extracted regulator unless an item names another run.
 
-* The error amplifier's supply ripple at 1 MHz, 0.30 to 0.70% on the extracted regulator against
-  its 0.2% design target, after the attempts in the design failures.
-* The stretch noise row, 36.0 to 43.7 uVrms against 35 uVrms.
-* Regulation margin: 0.91% at ff_hot against the 1% row.
-* The feed-forward screen at the crossings of fast silicon and 85 C and at 1.65 V input.
+* The error amplifier's supply ripple at 1 MHz, 0.30 to 0.61% against its 0.2% design target,
+  after the attempts in the design failures, and 84% at one point (ss_cold, 1.65 V, 5 mA) whose
+  operating point did not converge.
+* The screen through the test register at tt in the function bench's sequence, -5.7 dB against
+  12 dB. Its feed-forward-on window ends while the anti-windup hold lets go; the .ac screen at tt
+  reads 23.1 dB over ten samples and 26.7 dB with the searched code.
+* The feed-forward screen with the searched trim code at ss_cold and 1.65 V input, 9.2 dB against
+  12 dB (26.0 dB at 1.75 V).
+* The feed-forward screen at the crossings of fast silicon and 85 C and at 1.65 V input
+  (``make crossings`` on c47785c).
+* The regulator's operating point at ss_cold, which does not always converge from a supply at
+  its full value with the anti-windup logic in.
+* CI time: the whole .ci/run on a clean clone of f92ecd3 took 93 min 54 s on 8 cores against the
+  30-minute aim.
+* The trimmed on-chip reference, not built; the regulator takes its 1.2 V through the vref pin.
+* The design review's findings DR24, DR25 and DR28, which wait for that reference, and the
+  reference's own current in DR26.

@@ -252,7 +252,9 @@ Findings
      - Own row ff_screen (at least 12 dB at tt) in the sign-off run.
      - ff_screen 19.2 dB at tt, with ff_off at 1.80 V on its pin in the off window and back at
        0 V after; the .ac screen with its control source reads 15.6 dB. A copy of the deck with
-       the tester's lines idle read -0.06 dB (a scratch run, not committed).
+       the tester's lines idle read -0.06 dB (a scratch run, not committed). In the sign-off run
+       of f92ecd3 ff_screen reads -5.7 dB: its on window ends while the anti-windup hold lets go,
+       so it describes the release; it is on the pending list.
    * - DR23
      - high
      - At 1.75 and 1.95 V and 20 mA the residue is about 0.01 to 0.04 of g_m, so 3 dB of
@@ -283,7 +285,7 @@ Findings
        dropout with fb close to inp while err is railed.
      - The hold switch shorts the lag network while pass_off is high, until power-good, while fb
        is outside a window of about -2% to +4% around inp, while err sits at either rail, and for
-       at least 20 us (22 to 28 us over the corners) after the last of these clears.
+       at least 20 us after the last of these clears.
      - Own rows powerup_overshoot and powerup_settling (1 us, 100 us and 1 ms ramps, no load and
        1 mA) and release_overshoot and release_settling (50 us of pass_off at 1.65 V, no load,
        1 mA and 20 mA), every corner; fault_hold_switch must fail powerup_overshoot.

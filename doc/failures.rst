@@ -122,7 +122,9 @@ of 30 um at 1 um), with W set so that the no-load output at tt stays where it wa
   output at 1.8 V at ff_hot moved from 1.4217 to 1.4244 V, 0.2 points further from 1.4 V.
 
 The change was not kept: it gains at most 1 uV, costs about 300 um2, and moves the output's
-spread the wrong way. The row stays on the pending list.
+spread the wrong way. The row stayed on the pending list until the lag-lead network with its
+hold came in: in the sign-off run of f92ecd3 the extracted regulator reads 28.2 uVrms at tt and
+29.8 at ff_hot, and the row is met.
 
 Trimmed screen at 1.65 V
 ------------------------

@@ -119,7 +119,7 @@ xehq ehi eh vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 xpgn pgb pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpgp pgb pg vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtc tmr wr vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charging current
-xtcap vin tmr vin vin sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 22 to 28 us over the corners
+xtcap vin tmr vin vin sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds for at least 20 us
 xrpo tmr pass_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrpg tmr pgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrwl tmr wlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
