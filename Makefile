@@ -60,7 +60,7 @@ pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is printed when all are done.
-# The whole regulator's function runs take 15 to 25 minutes and the block configurations fit
+# The whole regulator's function runs take about 26 minutes each and the block configurations fit
 # in beside them.
 signoff:
 	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
@@ -99,7 +99,7 @@ ripple: $(VENV)/.installed gds
 	  status=$$?; cat build/ripple/summary.txt; exit $$status
 
 # Curves of the datasheet from the extracted regulator at each corner; RUN names the run on every
-# figure. The corners run side by side, since each takes one function run of 15 to 25 minutes.
+# figure. The corners run side by side, since each takes one function run of about 26 minutes.
 RUN ?= commit $(shell git rev-parse --short HEAD)
 datasheet: $(VENV)/.installed gds treg
 	@rm -rf build/datasheet build/datasheet.*.log
